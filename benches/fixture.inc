@@ -1,0 +1,23 @@
+* Bench fixture around ridgeline_da: bench supply, 1 nH bond wire, output
+* bias tee, IREF source with a finite output impedance, and trim pins
+* through series resistors. Input source and output load are the bench's own.
+* ramp0 = 0 starts the bench supply at 0 V and ramps it up in 100 ns.
+.param tr1=1 tr0=0 ramp0=1
+
+Vsupply supply 0 pwl(0 {vdd*ramp0} 100n {vdd})
+Lbond supply bond 1n
+Rbond bond vdd_pin 0.2
+
+* bias tee, 100 nH with 0.5 ohm, ahead of the bond wire
+Ltee supply tee 100n
+Rtee tee out 0.5
+
+Iref supply iref 100u
+Rref supply iref 10meg
+
+Vtrim1 trim1_drive 0 {vdd*tr1}
+Rtrim1 trim1_drive trim1 1k
+Vtrim0 trim0_drive 0 {vdd*tr0}
+Rtrim0 trim0_drive trim0 1k
+
+Xdut in out iref trim0 trim1 vdd_pin 0 ridgeline_da

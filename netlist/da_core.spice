@@ -1,0 +1,44 @@
+* da_core: the drawn row of five gain cells, four compensation cells, the
+* tap padding and the bias generator
+.subckt da_core G1 G2 G3 G4 G5 D1 D2 D3 D4 D5 IREF EN0 EN1 EN2 OFF VGT VDD VSS
+
+* gain cells
+Xgain1 G1 D1 VCAS VSS gain_cell
+Xgain2 G2 D2 VCAS VSS gain_cell
+Xgain3 G3 D3 VCAS VSS gain_cell
+Xgain4 G4 D4 VCAS VSS gain_cell
+Xgain5 G5 D5 VCAS VSS gain_cell
+
+* compensation cells, cell k senses Dk and injects at Gk
+Xcomp2 D2 G2 VBC VBN VDD VSS comp_cell
+Xcomp3 D3 G3 VBC VBN VDD VSS comp_cell
+Xcomp4 D4 G4 VBC VBN VDD VSS comp_cell
+Xcomp5 D5 G5 VBC VBN VDD VSS comp_cell
+
+* bias
+Xbias IREF EN0 EN1 EN2 OFF VGT VCAS VBC VBN VDD VSS bias_gen
+
+* tap padding
+* Tap 1 has no compensation cell, so it carries that cell's INJ load here.
+XpadG1 G1 VSS cap_cmim w=5.0e-6 l=5.0e-6 m=1
+XpadD1 D1 VSS cap_cmim w=7.7e-6 l=7.7e-6 m=1
+XpadD2 D2 VSS cap_cmim w=7.7e-6 l=7.7e-6 m=1
+XpadD3 D3 VSS cap_cmim w=7.7e-6 l=7.7e-6 m=1
+XpadD4 D4 VSS cap_cmim w=7.7e-6 l=7.7e-6 m=1
+XpadD5 D5 VSS cap_cmim w=7.7e-6 l=7.7e-6 m=1
+
+* estimated wire loads, 10 fF a tap
+XwireG1 G1 VSS cparasitic c=10f
+XwireG2 G2 VSS cparasitic c=10f
+XwireG3 G3 VSS cparasitic c=10f
+XwireG4 G4 VSS cparasitic c=10f
+XwireG5 G5 VSS cparasitic c=10f
+XwireD1 D1 VSS cparasitic c=10f
+XwireD2 D2 VSS cparasitic c=10f
+XwireD3 D3 VSS cparasitic c=10f
+XwireD4 D4 VSS cparasitic c=10f
+XwireD5 D5 VSS cparasitic c=10f
+XwireVCAS VCAS VSS cparasitic c=30f
+XwireVBN VBN VSS cparasitic c=30f
+XwireVBC VBC VSS cparasitic c=30f
+.ends da_core

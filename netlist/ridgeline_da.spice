@@ -1,0 +1,66 @@
+* ridgeline_da: 50 ohm distributed amplifier with synthetic-impedance loss
+* compensation
+.include coil.spice
+.include mderived_end.spice
+.include da_core.spice
+.include ../build/decoder/trim_decoder.spice
+
+.subckt ridgeline_da IN OUT IREF TRIM0 TRIM1 VDD VSS
+
+* input DC block, 29 pF in four cap_rfcmim so that the plate load is simulated
+XCin1 IN GIN VSS cap_rfcmim w=70e-6 l=70e-6 wfeed=5e-6
+XCin2 IN GIN VSS cap_rfcmim w=70e-6 l=70e-6 wfeed=5e-6
+XCin3 IN GIN VSS cap_rfcmim w=70e-6 l=70e-6 wfeed=5e-6
+XCin4 IN GIN VSS cap_rfcmim w=70e-6 l=70e-6 wfeed=5e-6
+
+* gate line, 325 pH a section for 130 fF taps
+XendGin G1 GIN VSS mderived_end lline=325p
+XLg12 G1 G2 coil l=325p
+XLg23 G2 G3 coil l=325p
+XLg34 G3 G4 coil l=325p
+XLg45 G4 G5 coil l=325p
+XendGout G5 GT VSS mderived_end lline=325p
+XRgt GT VGT VSS rsil w=3e-6 l=20.2e-6 m=1 b=0
+
+* VGT decoupling, undamped so that the termination stays 50 ohm
+XCvgt1 VGT VSS cap_cmim w=70e-6 l=70e-6 m=1
+XCvgt2 VGT VSS cap_cmim w=70e-6 l=70e-6 m=1
+XCvgt3 VGT VSS cap_cmim w=70e-6 l=70e-6 m=1
+XCvgt4 VGT VSS cap_cmim w=70e-6 l=70e-6 m=1
+
+* drain line
+XendDin D1 DT VSS mderived_end lline=325p
+XLd12 D1 D2 coil l=325p
+XLd23 D2 D3 coil l=325p
+XLd34 D3 D4 coil l=325p
+XLd45 D4 D5 coil l=325p
+XendDout D5 OUT VSS mderived_end lline=325p
+XRdt DT VDD VSS rsil w=3e-6 l=20.2e-6 m=1 b=0
+
+* local undamped decoupling at the drain termination
+XCdt1 VDD VSS cap_cmim w=70e-6 l=70e-6 m=1
+XCdt2 VDD VSS cap_cmim w=70e-6 l=70e-6 m=1
+XCdt3 VDD VSS cap_cmim w=70e-6 l=70e-6 m=1
+XCdt4 VDD VSS cap_cmim w=70e-6 l=70e-6 m=1
+
+* damped bulk decoupling against the bond wire
+* The 29 pF of undamped decoupling rings with the 1 nH bond wire near
+* 0.9 GHz at about 5.8 ohm, so the bulk bank is twice that size behind
+* 5 ohm of rsil.
+XCbulk1 VDD bulk cap_cmim w=70e-6 l=70e-6 m=1
+XCbulk2 VDD bulk cap_cmim w=70e-6 l=70e-6 m=1
+XCbulk3 VDD bulk cap_cmim w=70e-6 l=70e-6 m=1
+XCbulk4 VDD bulk cap_cmim w=70e-6 l=70e-6 m=1
+XCbulk5 VDD bulk cap_cmim w=70e-6 l=70e-6 m=1
+XCbulk6 VDD bulk cap_cmim w=70e-6 l=70e-6 m=1
+XCbulk7 VDD bulk cap_cmim w=70e-6 l=70e-6 m=1
+XCbulk8 VDD bulk cap_cmim w=70e-6 l=70e-6 m=1
+XRbulk bulk VSS VSS rsil w=10e-6 l=5.8e-6 m=1 b=0
+
+Xcore G1 G2 G3 G4 G5 D1 D2 D3 D4 D5 IREF EN0 EN1 EN2 OFF VGT VDD VSS da_core
+
+* trim decode; an open TRIM1 reads 1 and an open TRIM0 reads 0, so code 10
+Xdecode TRIM0 TRIM1 EN0 EN1 EN2 OFF VDD VSS trim_decoder
+XRpullup VDD TRIM1 VSS rhigh w=0.5e-6 l=35e-6 m=1 b=0
+XRpulldown TRIM0 VSS VSS rhigh w=0.5e-6 l=35e-6 m=1 b=0
+.ends ridgeline_da

@@ -3,16 +3,20 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
-XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CONFIG := signoff/ridgeline.toml
+KIT := $(PDK_ROOT)/ihp-sg13g2
+XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
+LIBERTY := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+STDCELLS := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LEAVES := gain_cell comp_cell bias_gen
 BUILD := build
 
-.PHONY: all views netlists decoder sparam test meas-test signoff clean
+.PHONY: all views netlists decoder stimuli sparam test meas-test signoff pending clean
 
 all: views sparam
 
-views: netlists decoder
+views: netlists decoder stimuli
 
 netlists: $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
@@ -23,8 +27,45 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	  -o $(abspath $(@D)) -N $(@F) $(notdir $<)
 	@grep -q '^\*\*\.subckt $*\b' $@ || { echo "xschem wrote no subcircuit $* into $@"; rm -f $@; exit 1; }
 
+decoder: $(BUILD)/decoder/trim_decoder.spice
+
+$(BUILD)/decoder/trim_decoder.json: rtl/trim_decoder.sv scripts/synth_decoder.tcl
+	@mkdir -p $(@D)
+	TMPDIR=/tmp LIBERTY=$(LIBERTY) yosys -q -l $(BUILD)/decoder/yosys.log -c scripts/synth_decoder.tcl
+
+$(BUILD)/decoder/trim_decoder.spice: $(BUILD)/decoder/trim_decoder.json scripts/spice_from_json.tcl
+	tclsh scripts/spice_from_json.tcl $< trim_decoder $(STDCELLS) $@
+
+stimuli: $(BUILD)/benches/prbs7.inc
+
+$(BUILD)/benches/prbs7.inc: meas/prbs.tcl
+	@mkdir -p $(@D)
+	tclsh meas/prbs.tcl $@
+
+# main job: S-parameters at typical
 sparam: views
-	signoff sim $(CONFIG) sparam --corner tt
+	signoff sim signoff/ridgeline.toml sparam --corner tt
+
+# every part runs, and the target fails if any failed
+test: views
+	@status=0; \
+	$(MAKE) --no-print-directory meas-test || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+meas-test:
+	tclsh tests/all.tcl
+
+signoff: views
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
 
 clean:
 	rm -rf $(BUILD)

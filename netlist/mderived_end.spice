@@ -3,12 +3,12 @@
 * holds the line's own half coil plus the half-section's m L/2. The shunt arm
 * m C/2 with (1 - m^2) L / (2 m) keeps the image impedance at TERM near 50 ohm
 * up to about 0.9 of the line cutoff.
-.include coil.spice
-.subckt mderived_end LINE TERM VSS lline=325p
+
+.subckt mderived_end LINE TERM VSS lline=300p
 * series (1 + m) L / 2
 Xseries LINE TERM coil l={0.8 * lline}
 * shunt coil (1 - m^2) L / (2 m)
 Xshunt TERM arm coil l={0.5333 * lline}
-* shunt cap m C / 2, 39 fF for 130 fF taps
-XCshunt arm VSS cap_cmim w=5.1e-6 l=5.1e-6 m=1
+* shunt cap m C / 2, 36 fF for 120 fF taps
+XCshunt arm VSS cap_cmim w=4.9e-6 l=4.9e-6 m=1
 .ends mderived_end

@@ -13,13 +13,13 @@ XCin2 IN GIN VSS cap_rfcmim w=70e-6 l=70e-6 wfeed=5e-6
 XCin3 IN GIN VSS cap_rfcmim w=70e-6 l=70e-6 wfeed=5e-6
 XCin4 IN GIN VSS cap_rfcmim w=70e-6 l=70e-6 wfeed=5e-6
 
-* gate line, 325 pH a section for 130 fF taps
-XendGin G1 GIN VSS mderived_end lline=325p
-XLg12 G1 G2 coil l=325p
-XLg23 G2 G3 coil l=325p
-XLg34 G3 G4 coil l=325p
-XLg45 G4 G5 coil l=325p
-XendGout G5 GT VSS mderived_end lline=325p
+* gate line, 300 pH a section for 120 fF taps
+XendGin G1 GIN VSS mderived_end lline=300p
+XLg12 G1 G2 coil l=300p
+XLg23 G2 G3 coil l=300p
+XLg34 G3 G4 coil l=300p
+XLg45 G4 G5 coil l=300p
+XendGout G5 GT VSS mderived_end lline=300p
 XRgt GT VGT VSS rsil w=3e-6 l=20.2e-6 m=1 b=0
 
 * VGT decoupling, undamped so that the termination stays 50 ohm
@@ -29,12 +29,12 @@ XCvgt3 VGT VSS cap_cmim w=70e-6 l=70e-6 m=1
 XCvgt4 VGT VSS cap_cmim w=70e-6 l=70e-6 m=1
 
 * drain line
-XendDin D1 DT VSS mderived_end lline=325p
-XLd12 D1 D2 coil l=325p
-XLd23 D2 D3 coil l=325p
-XLd34 D3 D4 coil l=325p
-XLd45 D4 D5 coil l=325p
-XendDout D5 OUT VSS mderived_end lline=325p
+XendDin D1 DT VSS mderived_end lline=300p
+XLd12 D1 D2 coil l=300p
+XLd23 D2 D3 coil l=300p
+XLd34 D3 D4 coil l=300p
+XLd45 D4 D5 coil l=300p
+XendDout D5 OUT VSS mderived_end lline=300p
 XRdt DT VDD VSS rsil w=3e-6 l=20.2e-6 m=1 b=0
 
 * local undamped decoupling at the drain termination

@@ -4,29 +4,29 @@ bias_gen block bench
 .subckt amp_loads VGT VCAS VBC VSS
 * gate-line decoupling and the five M1 gates
 XCGT VGT VSS cap_cmim w=57.5e-6 l=57.5e-6 m=1
-XG1 VSS VGT VSS VSS sg13_lv_nmos w=30u l=0.13u ng=15
-XG2 VSS VGT VSS VSS sg13_lv_nmos w=30u l=0.13u ng=15
-XG3 VSS VGT VSS VSS sg13_lv_nmos w=30u l=0.13u ng=15
-XG4 VSS VGT VSS VSS sg13_lv_nmos w=30u l=0.13u ng=15
-XG5 VSS VGT VSS VSS sg13_lv_nmos w=30u l=0.13u ng=15
+XG1 VSS VGT VSS VSS sg13_lv_nmos w=56u l=0.13u ng=28
+XG2 VSS VGT VSS VSS sg13_lv_nmos w=56u l=0.13u ng=28
+XG3 VSS VGT VSS VSS sg13_lv_nmos w=56u l=0.13u ng=28
+XG4 VSS VGT VSS VSS sg13_lv_nmos w=56u l=0.13u ng=28
+XG5 VSS VGT VSS VSS sg13_lv_nmos w=56u l=0.13u ng=28
 * one VCAS decoupling capacitor per gain cell
 XCC1 VCAS VSS cap_cmim w=25.8e-6 l=25.8e-6 m=1
 XCC2 VCAS VSS cap_cmim w=25.8e-6 l=25.8e-6 m=1
 XCC3 VCAS VSS cap_cmim w=25.8e-6 l=25.8e-6 m=1
 XCC4 VCAS VSS cap_cmim w=25.8e-6 l=25.8e-6 m=1
 XCC5 VCAS VSS cap_cmim w=25.8e-6 l=25.8e-6 m=1
-* Mc gates through their 20 k rhigh
-XRG1 VBC G1 VSS rhigh w=0.5e-6 l=6.66e-6 b=0 m=1
-XRG2 VBC G2 VSS rhigh w=0.5e-6 l=6.66e-6 b=0 m=1
-XRG3 VBC G3 VSS rhigh w=0.5e-6 l=6.66e-6 b=0 m=1
-XRG4 VBC G4 VSS rhigh w=0.5e-6 l=6.66e-6 b=0 m=1
-XMC1 VSS G1 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
-XMC2 VSS G2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
-XMC3 VSS G3 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
-XMC4 VSS G4 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
+* Mc gates through their 2 k rhigh
+XRG1 VBC G1 VSS rhigh w=1e-6 l=1.3e-6 b=0 m=1
+XRG2 VBC G2 VSS rhigh w=1e-6 l=1.3e-6 b=0 m=1
+XRG3 VBC G3 VSS rhigh w=1e-6 l=1.3e-6 b=0 m=1
+XRG4 VBC G4 VSS rhigh w=1e-6 l=1.3e-6 b=0 m=1
+XMC1 VSS G1 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=8
+XMC2 VSS G2 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=8
+XMC3 VSS G3 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=8
+XMC4 VSS G4 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=8
 .ends
 
-* one compensation-cell tail, its drain held at 0.3 V through a current meter
+* one compensation-cell tail, its drain held at 0.45 V (Mc source less Ic Rs) through a current meter
 .subckt tail VBN DRAIN VSS
 Vmeter DRAIN D 0
 XMT D VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=4
@@ -35,7 +35,7 @@ XMT D VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=4
 * supply and tail drain level
 * The IREF sources ramp with the supply, as a bench current source on the same rail does.
 Vsup vdd 0 dc {vdd} pwl(0 0 100n {vdd})
-Vdrain tdrain 0 0.3
+Vdrain tdrain 0 0.45
 
 * code 00: OFF high, every EN low
 Iref00 vdd iref00 dc 100u pwl(0 0 100n 100u)

@@ -5,7 +5,7 @@ ridgeline-amp output P1dB at 10 GHz, one stepped transient
 * 16 steps of 1 dB, 2 ns each; every step starts at a zero crossing of the
 * 10 GHz carrier. a{k} is the open-circuit amplitude for pstart + k dBm
 * of available power into 50 ohm.
-.param pstart = -20
+.param pstart = -15
 .param a0 = {sqrt(0.4*exp(2.302585*(pstart+0)/10))}
 .param a1 = {sqrt(0.4*exp(2.302585*(pstart+1)/10))}
 .param a2 = {sqrt(0.4*exp(2.302585*(pstart+2)/10))}

@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LEAVES := gain_cell comp_cell bias_gen
 BUILD := build
 
-.PHONY: all views netlists decoder stimuli sparam test meas-test signoff pending clean
+.PHONY: all views netlists decoder stimuli sparam blocks test meas-test signoff pending clean
 
 all: views sparam
 
@@ -46,10 +46,17 @@ $(BUILD)/benches/prbs7.inc: meas/prbs.tcl
 sparam: views
 	signoff sim signoff/ridgeline.toml sparam --corner tt
 
+# block benches at typical, which no locked row runs
+blocks: views
+	@for bench in gain_cell comp_cell bias_gen; do \
+	  signoff sim signoff/ridgeline.toml $$bench --corner tt || exit 1; \
+	done
+
 # every part runs, and the target fails if any failed
 test: views
 	@status=0; \
 	$(MAKE) --no-print-directory meas-test || status=1; \
+	$(MAKE) --no-print-directory blocks || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status

@@ -49,3 +49,49 @@ Body effect looks like a Gm floor
   The ratio of v(gs) to v(g) stays at 0.18 at low frequency because of gmb,
   not because the DC path is low. Mt's output conductance gives g'm Rdc of
   about 26. The floor is judged from Gm itself.
+
+Bias generator
+--------------
+
+Trim legs 8 % hot
+  The always-on dummy switch above the trim diode was the size of one leg
+  switch but carried two legs' current, so its larger drop starved the diode.
+  The dummy is now twice as wide.
+
+Tails 8 % low at code 11 with a plain diode
+  The Mt diode sat at a Vds of 0.76 V while each tail sat near 0.3 V, close to
+  triode. An NMOS above the diode, gated from an internal 0.8 V line, now
+  holds its drain near 0.3 V. With VBC at VDD the tails sit near 0.45 V, so
+  the tails run 6 to 8 % above the unit at tt (bias_gen bench).
+
+NMOS leg switches would fail at slow_cold
+  With their source near VBN (about 0.7 V), an EN of 1.08 V leaves about 0.4 V
+  of Vgs, under Vth at ss and -20 C. This was found by hand, not simulated.
+  The legs are switched by PMOS at the rail, driven by local inverters.
+
+A VCAS replica below VDD starved M1
+  A replica that set VCAS one Vgs above a target source voltage came out at
+  1.09 V at tt and left M1 0.32 V. VCAS is now VDD through a 2 kohm rppd into
+  the gain cells' decoupling, and VBC the same.
+
+Whole amplifier
+---------------
+
+Misses at the corners
+  The first run of every corner (signoff run, schematic) meets every row at
+  tt but misses three: the bandwidth at slow_hot is 9.3 GHz, the bandwidth
+  gain at slow_cold is 12.0 %, and S11 at fast_cold is -7.9 dB. The first and
+  last are the rsil spread of design review R2 (67 ohm ends at slow_hot,
+  37 ohm at fast_cold). They stand in signoff/pending until the corners are
+  closed.
+
+The P1dB sweep ended before compression at slow_hot
+  With the input stepped from -20 dBm, the gain at slow_hot fell only 0.77 dB
+  by the last step, and the bench gave no figure. The sweep now starts at
+  -15 dBm, which compresses at every corner.
+
+Junction areas
+  The xschem symbols of the kit's MOS give no as, ad, ps or pd, and the kit
+  model computes them when as is 0. An operating point of the gain cell shows
+  as = 11.2 um2 and ps = 71 um for M1 (56 um in 28 fingers), so the areas are
+  simulated.

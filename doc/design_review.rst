@@ -100,16 +100,17 @@ results and in ``doc/design_notes.rst``.
        still shows K above 1. The eye and P1dB transients run code 10 only.
      - risks stability at every corner and code
      - A transient kick of the terminated amplifier at every code, whose
-       ringing at the taps and output must decay.
-     - see the pending list
+       ringing at the output and the middle taps must decay. Code 11 was
+       already in the mismatch samples, since k_min takes every code.
+     - kick bench, own row ring_decay at every corner
    * - R12
      - 100 uA at code 10 cannot give 0.8 mS of Re(Gm) at 20 GHz: with the pole
        at 25 GHz and both corners at 2 GHz, Re(Gm) is about
        0.28 gm Cs/(Cs + Cgs), so gm must exceed 2.8 mS.
      - blocks bw_boost
-     - See ``doc/design_notes.rst`` for the simulated figures and the unit
-       current chosen.
-     - comp_cell bench
+     - The trim unit is 125 uA (250 uA at code 10), with Rd cut to 794 ohm
+       for headroom. The simulated figures are in ``doc/design_notes.rst``.
+     - comp_cell bench, own rows comp_floor, comp_lift and comp_linearity
    * - R13
      - Gain flatness across trim codes is asked of the model but no figure
        reports it. The bandwidth from 1 GHz passes a 4 dB peak near 10 GHz.

@@ -59,5 +59,5 @@ C {lab_pin.sym} 780 200 0 0 {name=l17 lab=VBN}
 C {lab_pin.sym} 820 170 0 0 {name=l18 lab=tail}
 C {lab_pin.sym} 820 230 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 820 200 0 0 {name=l20 lab=VSS}
-T {Same geometry as the bias generator diode.
+T {Four fingers of the bias generator diode, a 4:1 mirror.
 ro near 13 kOhm gives gm Rdc near 26 at code 10} 780 260 0 0 0.2 0.2 {}

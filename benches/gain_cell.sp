@@ -7,9 +7,9 @@ gain_cell block bench
 Vgate gsrc 0 dc {vgt} ac 1
 Rgate gsrc g 25
 
-* cascode bias as the bias generator delivers it
+* cascode bias as the bias generator delivers it, VDD through 2 kohm
 Vcas vcas_src 0 {vcas}
-Rcas vcas_src vcas 1k
+Rcas vcas_src vcas 2k
 
 * drain line at its DC level, AC-shorted
 Vdrain d 0 dc {vdd-0.07} ac 0

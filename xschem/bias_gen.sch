@@ -65,7 +65,7 @@ C {lab_pin.sym} 1240 490 0 0 {name=l29 lab=VDD}
 C {lab_pin.sym} 1200 520 0 0 {name=l30 lab=PB}
 C {lab_pin.sym} 1240 550 0 0 {name=l31 lab=PB}
 C {lab_pin.sym} 1240 520 0 0 {name=l32 lab=VDD}
-T {VBC line diode} 1160 570 0 0 0.2 0.2 {}
+T {VBCR line diode} 1160 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 520 0 0 {name=MPBC w=8u l=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 490 0 0 {name=l33 lab=VDD}
 C {lab_pin.sym} 1540 520 0 0 {name=l34 lab=PB}

@@ -10,23 +10,10 @@ Cblock out load 10n
 Rload load 0 50
 
 .control
-foreach code 00 01 10 11
-  if $code = 00
-    alterparam tr1 = 0
-    alterparam tr0 = 0
-  end
-  if $code = 01
-    alterparam tr1 = 0
-    alterparam tr0 = 1
-  end
-  if $code = 10
-    alterparam tr1 = 1
-    alterparam tr0 = 0
-  end
-  if $code = 11
-    alterparam tr1 = 1
-    alterparam tr0 = 1
-  end
+foreach t1 0 1
+ foreach t0 0 1
+  alterparam tr1 = $t1
+  alterparam tr0 = $t0
   reset
   tran 1p 3n 0 1p
   meas tran out_early pp v(load) from=100p to=600p
@@ -46,6 +33,7 @@ foreach code 00 01 10 11
     let decay_db = decay_d3
   end
   print decay_db
+ end
 end
 .endc
 .end

@@ -23,7 +23,8 @@ The gm budget does not fit the gate tap
 
 Equal M1 and M2 widths starve M1
   With M2 equal to M1 and VCAS at VDD, M1 had 0.31 V and 18 mS, because body
-  effect and current density raise M2's Vgs. M2 at 1.5 times M1 fixed it.
+  effect and current density raise M2's Vgs (gain_cell bench at tt). M2 at
+  1.5 times M1 fixed it.
 
 Compensation cell
 -----------------
@@ -42,8 +43,9 @@ The planned 25 to 35 GHz pole cannot be built
 
 VBC at 0.80 V starves the tail
   Mc needs 0.70 to 0.77 V of Vgs at 30 uA/um with 0.3 V of body bias, so Mt
-  lost its Vds and the cell ran 21 % short at code 11 with VBC at 0.85 V. VBC
-  is now VDD. At slow_cold anything under 1.05 V fails.
+  lost its Vds and the cell ran 21 % short at code 11 with VBC at 0.85 V
+  (comp_cell bench at tt). VBC is now VDD. At slow_cold anything under
+  1.05 V fails.
 
 Body effect looks like a Gm floor
   The ratio of v(gs) to v(g) stays at 0.18 at low frequency because of gmb,
@@ -55,8 +57,8 @@ Bias generator
 
 Trim legs 8 % hot
   The always-on dummy switch above the trim diode was the size of one leg
-  switch but carried two legs' current, so its larger drop starved the diode.
-  The dummy is now twice as wide.
+  switch but carried two legs' current, so its larger drop starved the diode
+  (bias_gen bench at tt). The dummy is now twice as wide.
 
 Tails 8 % low at code 11 with a plain diode
   The Mt diode sat at a Vds of 0.76 V while each tail sat near 0.3 V, close to
@@ -71,7 +73,8 @@ NMOS leg switches would fail at slow_cold
 
 A VCAS replica below VDD starved M1
   A replica that set VCAS one Vgs above a target source voltage came out at
-  1.09 V at tt and left M1 0.32 V. VCAS is now VDD through a 2 kohm rppd into
+  1.09 V at tt and left M1 0.32 V (bias_gen cut loaded by the gain cell, at
+  tt). VCAS is now VDD through a 2 kohm rppd into
   the gain cells' decoupling, and VBC the same.
 
 Whole amplifier

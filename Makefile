@@ -21,7 +21,7 @@ views: netlists decoder stimuli
 netlists: $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
 # xschem needs its own folder in HOME, or some runs exit 1 with no netlist
-$(BUILD)/xschem/%.spice: xschem/%.sch
+$(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) \
 	  -o $(abspath $(@D)) -N $(@F) $(notdir $<)
@@ -64,7 +64,7 @@ test: views
 meas-test:
 	tclsh tests/all.tcl
 
-signoff: views
+signoff: views layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
@@ -73,6 +73,33 @@ signoff: views
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# shortest benches at the specification's crossings, outside CI; the
+# corners are in signoff/crossings/, which CONFIGS does not reach
+.PHONY: crossings
+crossings: views layout
+	tclsh scripts/crossings.tcl
+
+# drawn core: Magic writes the GDS, then the resistor layers that Magic
+# leaves out are added, then the plot for the datasheet
+MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout plots
+layout: $(BUILD)/layout/da_core.gds
+
+# committed plot, written by layout/plot.py
+plots: doc/da_core_layout.png
+
+$(BUILD)/layout/da_core.gds: layout/da_core.tcl layout/gds_fixup.py
+	@mkdir -p $(@D)
+	rm -f $@
+	DA_CORE_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/da_core.tcl </dev/null >$(@D)/magic.log 2>&1
+	@test -s $@ || { tail -20 $(@D)/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/gds_fixup.py $@
+
+doc/da_core_layout.png: $(BUILD)/layout/da_core.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< da_core $@
 
 clean:
 	rm -rf $(BUILD)

@@ -1,8 +1,11 @@
 comp_cell block bench
 
 * trim unit Iu: codes 01, 10 and 11 run 1, 2 and 3 Iu in the tail
+* Iu is IREF through the bias generator's mirrors, MNT/MN0, ML/MPT and Mt/MBN.
+* Each leg feeds the MBN diode, a quarter of Mt, with Iu/4.
 * VBC sits at VDD, since at slow_cold anything under 1.05 V starves Mt at code 11.
-.param iu=125u vbc={vdd}
+.param iref=100u
+.param iu={iref * 14/16 * 32/64 * 32/8} vbc={vdd}
 
 * trim legs and mirror diodes, on their own supply so each Vdd_NN reads Ic alone
 Vdd_bias vdd_bias 0 {vdd}
@@ -18,7 +21,7 @@ Xc00 sense_00 inj_00 vbc_00 0 vdd_00 0 comp_cell
 * code 01
 Vdd_01 vdd_01 0 {vdd}
 Vbc_01 vbc_01 0 {vbc}
-Ibn_01 vdd_bias vbn_01 {1*iu}
+Ibn_01 vdd_bias vbn_01 {1*iu/4}
 Rbn_01 vdd_bias vbn_01 1meg
 Xdiode_01 vbn_01 vbn_01 0 0 sg13_lv_nmos w=8u l=0.5u ng=4 m=1
 Vsense_01 sense_src_01 0 dc {vdd-0.07} ac 1
@@ -29,7 +32,7 @@ Xc01 sense_01 inj_01 vbc_01 vbn_01 vdd_01 0 comp_cell
 * code 10
 Vdd_10 vdd_10 0 {vdd}
 Vbc_10 vbc_10 0 {vbc}
-Ibn_10 vdd_bias vbn_10 {2*iu}
+Ibn_10 vdd_bias vbn_10 {2*iu/4}
 Rbn_10 vdd_bias vbn_10 1meg
 Xdiode_10 vbn_10 vbn_10 0 0 sg13_lv_nmos w=8u l=0.5u ng=4 m=1
 Vsense_10 sense_src_10 0 dc {vdd-0.07} ac 1
@@ -40,7 +43,7 @@ Xc10 sense_10 inj_10 vbc_10 vbn_10 vdd_10 0 comp_cell
 * code 11
 Vdd_11 vdd_11 0 {vdd}
 Vbc_11 vbc_11 0 {vbc}
-Ibn_11 vdd_bias vbn_11 {3*iu}
+Ibn_11 vdd_bias vbn_11 {3*iu/4}
 Rbn_11 vdd_bias vbn_11 1meg
 Xdiode_11 vbn_11 vbn_11 0 0 sg13_lv_nmos w=8u l=0.5u ng=4 m=1
 Vsense_11 sense_src_11 0 dc {vdd-0.07} ac 1
@@ -74,7 +77,7 @@ meas ac gm_re_2g_ms_c00 find re_c00 at=2e9
 meas ac gm_re_20g_ms_c00 find re_c00 at=20e9
 meas ac gm_re_2g_ms_c01 find re_c01 at=2e9
 meas ac gm_re_20g_ms_c01 find re_c01 at=20e9
-meas ac gm_re_2g_ms_c10 find re_c10 at=2e9
+meas ac gm_re_2g_signed_ms_c10 find re_c10 at=2e9
 meas ac gm_re_20g_ms_c10 find re_c10 at=20e9
 meas ac gm_re_2g_ms_c11 find re_c11 at=2e9
 meas ac gm_re_20g_ms_c11 find re_c11 at=20e9
@@ -82,6 +85,12 @@ meas ac gm_re_10g_ms find re_c10 at=10e9
 meas ac gm_mag_10g_ms find mag_c10 at=10e9
 let ic_over_gm_10g_v = op1.ic_ua_c10/gm_mag_10g_ms*1e-3
 print ic_over_gm_10g_v
+
+* The floor row has only a maximum, and a negative real part is no floor, so
+* it is judged on max(Re Gm, 0), written as (x + abs(x))/2 to avoid a -0.
+* The signed value is printed beside it.
+let gm_re_2g_ms_c10 = (gm_re_2g_signed_ms_c10 + abs(gm_re_2g_signed_ms_c10))/2
+print gm_re_2g_ms_c10
 
 * sense admittance at code 00, seen past the 25 ohm source
 let ysense = (v(sense_src_00) - v(sense_00))/(25*v(sense_00))

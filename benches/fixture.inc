@@ -12,7 +12,10 @@ Rbond bond vdd_pin 0.2
 Ltee supply tee 100n
 Rtee tee out 0.5
 
-Iref supply iref 100u
+* IREF ramps in over the 100 ns before iref_delay, so the default of 0 has it
+* on from the start
+.param iref_delay=0
+Iref supply iref pwl({iref_delay-100n} 0 {iref_delay} 100u)
 Rref supply iref 10meg
 
 Vtrim1 trim1_drive 0 {vdd*tr1}

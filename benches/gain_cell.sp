@@ -1,15 +1,21 @@
 gain_cell block bench
 
-* VCAS follows VDD one for one, since any lower value starves M1 of Vds
-.param vgt=0.85 vcas={vdd}
+* bias generator as in the amplifier, code 10, with the VGT decoupling
+Vsupply vdd 0 {vdd}
+Iref vdd iref 100u
+Ven0 en0 0 {vdd}
+Ven1 en1 0 {vdd}
+Ven2 en2 0 0
+Voff off 0 0
+Xbias iref en0 en1 en2 off vgt vcas vbc vbn vdd 0 bias_gen
+XCvgt vgt 0 cap_cmim w=70e-6 l=70e-6 m=8
 
-* gate line tap, half a line each way
-Vgate gsrc 0 dc {vgt} ac 1
-Rgate gsrc g 25
-
-* cascode bias as the bias generator delivers it, VDD through 2 kohm
-Vcas vcas_src 0 {vcas}
-Rcas vcas_src vcas 2k
+* gate line tap, half a line each way, AC-coupled; the bench coil carries
+* VGT to the gate as the gate line does
+Vgate gsrc 0 dc 0 ac 1
+Rgate gsrc gac 25
+Cgate gac g 100n
+Lgate vgt g 10u
 
 * drain line at its DC level, AC-shorted
 Vdrain d 0 dc {vdd-0.07} ac 0

@@ -2,42 +2,29 @@ ridgeline-amp output P1dB at 10 GHz, one stepped transient
 .include ../netlist/ridgeline_da.spice
 .include fixture.inc
 
-* 16 steps of 1 dB, 2 ns each; every step starts at a zero crossing of the
-* 10 GHz carrier. a{k} is the open-circuit amplitude for pstart + k dBm
-* of available power into 50 ohm.
-.param pstart = -15
-.param a0 = {sqrt(0.4*exp(2.302585*(pstart+0)/10))}
-.param a1 = {sqrt(0.4*exp(2.302585*(pstart+1)/10))}
-.param a2 = {sqrt(0.4*exp(2.302585*(pstart+2)/10))}
-.param a3 = {sqrt(0.4*exp(2.302585*(pstart+3)/10))}
-.param a4 = {sqrt(0.4*exp(2.302585*(pstart+4)/10))}
-.param a5 = {sqrt(0.4*exp(2.302585*(pstart+5)/10))}
-.param a6 = {sqrt(0.4*exp(2.302585*(pstart+6)/10))}
-.param a7 = {sqrt(0.4*exp(2.302585*(pstart+7)/10))}
-.param a8 = {sqrt(0.4*exp(2.302585*(pstart+8)/10))}
-.param a9 = {sqrt(0.4*exp(2.302585*(pstart+9)/10))}
-.param a10 = {sqrt(0.4*exp(2.302585*(pstart+10)/10))}
-.param a11 = {sqrt(0.4*exp(2.302585*(pstart+11)/10))}
-.param a12 = {sqrt(0.4*exp(2.302585*(pstart+12)/10))}
-.param a13 = {sqrt(0.4*exp(2.302585*(pstart+13)/10))}
-.param a14 = {sqrt(0.4*exp(2.302585*(pstart+14)/10))}
-.param a15 = {sqrt(0.4*exp(2.302585*(pstart+15)/10))}
-Venvelope envelope 0 pwl(0 {a0} 2n {a0}
-+ 2.001n {a1} 4n {a1}
-+ 4.001n {a2} 6n {a2}
-+ 6.001n {a3} 8n {a3}
-+ 8.001n {a4} 10n {a4}
-+ 10.001n {a5} 12n {a5}
-+ 12.001n {a6} 14n {a6}
-+ 14.001n {a7} 16n {a7}
-+ 16.001n {a8} 18n {a8}
-+ 18.001n {a9} 20n {a9}
-+ 20.001n {a10} 22n {a10}
-+ 22.001n {a11} 24n {a11}
-+ 24.001n {a12} 26n {a12}
-+ 26.001n {a13} 28n {a13}
-+ 28.001n {a14} 30n {a14}
-+ 30.001n {a15} 32n {a15})
+* open-circuit source amplitude for an available power in dBm into 50 ohm
+.func amplitude(dbm) {sqrt(8 * 50 * 1e-3 * pow(10, dbm / 10))}
+
+* 16 steps of 2 ns, each starting at a zero crossing of the 10 GHz carrier.
+* The first two sit far below compression. The lowest gives the small-signal
+* reference and the next shows that it has settled. The rest climb in 1 dB
+* steps through compression.
+Venvelope envelope 0 pwl(0 {amplitude(-30)} 2n {amplitude(-30)}
++ 2.001n {amplitude(-25)} 4n {amplitude(-25)}
++ 4.001n {amplitude(-13)} 6n {amplitude(-13)}
++ 6.001n {amplitude(-12)} 8n {amplitude(-12)}
++ 8.001n {amplitude(-11)} 10n {amplitude(-11)}
++ 10.001n {amplitude(-10)} 12n {amplitude(-10)}
++ 12.001n {amplitude(-9)} 14n {amplitude(-9)}
++ 14.001n {amplitude(-8)} 16n {amplitude(-8)}
++ 16.001n {amplitude(-7)} 18n {amplitude(-7)}
++ 18.001n {amplitude(-6)} 20n {amplitude(-6)}
++ 20.001n {amplitude(-5)} 22n {amplitude(-5)}
++ 22.001n {amplitude(-4)} 24n {amplitude(-4)}
++ 24.001n {amplitude(-3)} 26n {amplitude(-3)}
++ 26.001n {amplitude(-2)} 28n {amplitude(-2)}
++ 28.001n {amplitude(-1)} 30n {amplitude(-1)}
++ 30.001n {amplitude(0)} 32n {amplitude(0)})
 Bcarrier source 0 V = v(envelope) * sin(2 * 3.14159265 * 10e9 * time)
 Rsource source in 50
 

@@ -2,8 +2,9 @@ Design notes
 ============
 
 Each note is a design failure met while building the circuit, with its cause
-and the fix. Figures name the run that made them; all are schematic
-simulations.
+and the fix. Figures name the run that made them. They are schematic
+simulations unless a note says extracted. "The op bench" is ``signoff sim
+signoff/ridgeline.toml op --corner C``, and likewise for the other benches.
 
 Gain cell
 ---------
@@ -62,9 +63,17 @@ Trim legs 8 % hot
 
 Tails 8 % low at code 11 with a plain diode
   The Mt diode sat at a Vds of 0.76 V while each tail sat near 0.3 V, close to
-  triode. An NMOS above the diode, gated from an internal 0.8 V line, now
-  holds its drain near 0.3 V. With VBC at VDD the tails sit near 0.45 V, so
-  the tails run 6 to 8 % above the unit at tt (bias_gen bench).
+  triode. An NMOS cascode above the diode, gated from an internal 0.8 V line,
+  held its drain near 0.3 V (bias_gen bench at tt, first cut).
+
+The cascode over the VBN diode left saturation
+  At code 01 the cascode had 26 mV less than its vdss at tt and 32 mV less at
+  fast_cold (op bench), because VBN falls with the trim current while its
+  gate line stayed put. With Mt at 32 um and MBN at 8 um the tails now keep
+  0.43 V or more at tt, so MBN is a plain diode again and the cascode and its
+  line are gone. The tails run 194, 362 and 524 uA at codes 01 to 11 against
+  175, 350 and 525 uA meant (bias_gen bench at tt), since at code 01 Mt's Vds
+  exceeds the diode's by 0.15 V.
 
 NMOS leg switches would fail at slow_cold
   With their source near VBN (about 0.7 V), an EN of 1.08 V leaves about 0.4 V
@@ -80,21 +89,111 @@ A VCAS replica below VDD starved M1
 Whole amplifier
 ---------------
 
-Misses at the corners
-  The first run of every corner (signoff run, schematic) meets every row at
-  tt but misses three: the bandwidth at slow_hot is 9.3 GHz, the bandwidth
-  gain at slow_cold is 12.0 %, and S11 at fast_cold is -7.9 dB. The first and
-  last are the rsil spread of design review R2 (67 ohm ends at slow_hot,
-  37 ohm at fast_cold). They stand in signoff/pending until the corners are
-  closed.
-
-The P1dB sweep ended before compression at slow_hot
-  With the input stepped from -20 dBm, the gain at slow_hot fell only 0.77 dB
-  by the last step, and the bench gave no figure. The sweep now starts at
-  -15 dBm, which compresses at every corner.
-
 Junction areas
   The xschem symbols of the kit's MOS give no as, ad, ps or pd, and the kit
   model computes them when as is 0. An operating point of the gain cell shows
   as = 11.2 um2 and ps = 71 um for M1 (56 um in 28 fingers), so the areas are
   simulated.
+
+Corners
+-------
+
+Headroom at 1.08 V
+  The op bench prints the least Vds less vdss over every MOS that carries
+  signal or bias current. On the first cut it gave -80 mV at slow_cold and
+  -135 mV at slow_hot (the compensation tails at code 11), with M1, its
+  replica MR1 and the replica's PMOS MPGT all in triode at both slow corners.
+  MPGT's triode cut the gain cells to 5.44 mA at slow_cold. The fixes were M2
+  at three times M1 (168 um, its lower Vgs gives M1 its Vds), the replica
+  current 7 % lower, MPR and MPGT nine times wider, the trim diode and legs
+  twice as wide, Mc at 14 um and Mt at 32 um (MBN at 8 um keeps the 4:1
+  mirror), and Rs at 6 um wide (33 ohm). The op bench now gives 100 mV at tt,
+  64 mV at slow_cold and 57 mV at slow_hot.
+
+The replica cascode leaves saturation at 1.32 V
+  MR2 copies M2 with its gate on VCAS, which is VDD, and its drain on MR1's
+  gate. It is saturated only while Vgs(MR1) + Vgs(MR2) - VDD exceeds its
+  vdss, which fails at fast_cold (op bench: -66 mV, and -18 mV on the first
+  cut). M1 itself keeps 0.33 V of margin there, and MR1's Vds falls only
+  from 0.50 to 0.40 V, so the gain-cell current moves little. Three attempts
+  are recorded.
+
+  1. MR2 width alone. MR1's margin at the slow corners and MR2's at fast_cold
+     trade one for one (MR2 at 5 um: +33 mV and -46 mV), so both cannot clear
+     50 mV.
+  2. A clamp on MR2's gate (a 40 kohm rppd from VDD and two diode NMOS of
+     1 um by 0.5 um). MR2 reached +148 mV at fast_cold, but the clamp also
+     conducts at 1.08 V when Vth is low, and MR1 fell to +7 mV at slow_cold and
+     -12 mV at slow_hot.
+  3. M2 at 168 um and a 7 % lower replica current. The slow corners reached
+     64 and 57 mV, and MR2 at fast_cold went to -66 mV, its best figure with
+     the slow corners held.
+
+  A replica that follows VCAS = VDD cannot hold both ends of the supply range.
+  The row sat_margin stays in signoff/pending with -66 mV at fast_cold.
+
+The bandwidth at slow_hot
+  The rsil ends reach 67 ohm at slow_hot, so the backward waves return in
+  phase and S21 falls from 10.8 dB at 1 GHz to 8.4 dB at 5 GHz even at code
+  00 (sparam bench). The compensation lifts S21 above 10 GHz and cannot lift
+  that low-frequency droop, so code 11 gives 8.9 GHz against 9.0 GHz at code
+  10. Three attempts are recorded.
+
+  1. Headroom first (the note above): 9.75 GHz at slow_hot, the tails then
+     holding their current.
+  2. The rsil nominal lowered to 45 and 40 ohm with the compensation pole at
+     7 GHz: 14.0 and 17.4 GHz at slow_hot, but the ends fall to 33 and
+     30 ohm at fast_cold, where S11 reached -7.0 and -6.3 dB and K fell to
+     0.91 and 0.73 at code 11.
+  3. The rsil at 42.5 ohm with the pole at 14 GHz and twice the VGT and drain
+     decoupling: 16.5 GHz at slow_hot, but S11 -8.5 dB at fast_cold and a
+     bandwidth gain of 13.6 % at tt and 10.6 % at slow_cold.
+
+  With the final compensation (before the input changes of the next note) the
+  rsil at 46 and 43 ohm gives 11.6 and 14.7 GHz at slow_hot against S11 of
+  -9.4 and -8.8 dB at fast_cold. The rsil spread over
+  process and temperature is 1.83 to 1 (7 ohm/sq within 14 %, 3100 ppm/K), and
+  S11 at fast_cold and the bandwidth at slow_hot need the ends within about
+  1.5 to 1. The 50 ohm nominal keeps every other row, and the row bw stays in
+  signoff/pending with its best figure.
+
+Compensation too strong at 10 GHz
+  With the pole at 7 GHz the cells gave most of their negative conductance
+  between 7 and 10 GHz, where S11 is judged (-7.7 dB at fast_cold), and too
+  little at 15 to 20 GHz, where the bandwidth is set (12.0 % of bandwidth
+  gain at slow_cold). Cs went from 5 um to 3 um, so the pole sits at 14 GHz,
+  and the trim unit rose from 125 to 175 uA to keep 0.9 mS of real Gm at
+  20 GHz (comp_cell bench at tt). The input DC block went from four plates to
+  three, because a fourth cost 1.2 dB of S11 at 10 GHz at fast_cold through its
+  substrate load, and the VGT decoupling doubled to 58 pF for S11 at 0.5 GHz.
+  S11 at fast_cold is now -11.3 dB and the bandwidth gain at slow_cold
+  15.4 %.
+
+The bond-wire bump
+  At slow_cold S21 peaks at 10.05 dB near 0.6 GHz, against 9.66 dB at 1 GHz,
+  from the 1 nH bond wire and the on-chip decoupling. With the bond wire
+  shorted as a trial, S21 at 1 GHz falls 0.18 dB and the bandwidth grows
+  0.64 GHz, but the bandwidth gain falls from 15.4 to 14.4 %, since code 00
+  gains more. The bump is carried in the budget and not damped.
+
+The P1dB reference was compressed
+  The first step at -15 dBm was already 0.18 dB down at slow_cold, so the 1 dB
+  point read about 0.6 dB high. The sweep now opens with -30 and -25 dBm
+  steps, and the reference is the lowest step. The post fails if that step
+  lies less than 15 dB below the input 1 dB point, or if the two low steps
+  differ by more than 0.2 dB.
+
+Block benches that held their nodes
+  The gain_cell bench held VGT at 0.85 V and read 6.63 mA, against 5.89 mA in
+  the amplifier. It now takes VGT from the bias generator with the amplifier's
+  decoupling. The bias_gen bench held the tail drains at 0.45 V, where the
+  amplifier's tails sat at 0.35 V (tt) and 0.21 V (slow_cold), and it now
+  loads the generator with four real compensation cells and five gain cells.
+
+A circuit fault inside the drawn core is not simulated
+  Two slips were tried on the sparam bench. Cell 3 sensing D2 in place of D3
+  moved the bandwidth by 0.25 GHz at most. Cell 3 with SENSE and INJ swapped
+  cut the bandwidth gain at tt to 14.8 %. Both sit in da_core, whose
+  extraction and not its netlist is simulated once it is drawn. The planted
+  circuit fault is therefore in the top netlist: the input DC block drawn with
+  40 um plates (7 pF) gives S11 of -6.9 dB at tt.

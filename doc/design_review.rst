@@ -5,7 +5,10 @@ The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases by hand (headroom, range, stability and budgets at
 the worst corner) and reported only faults that they could show. A second
 reading of the plan and the specification later added three cases (R11 to
-R13). The table keeps each failing case, its severity, the fix and the test or
+R13). A review of the first circuit at every corner, by simulation, added R14
+to R22. The bias and compensation were then changed, and a reviewer with only
+the specification and the new plan rebuilt the cells from the plan's sizes in
+ngspice and added R23 to R27. The table keeps each failing case, its severity, the fix and the test or
 run that covers it. Where a run is named, its figures are in the README's
 results and in ``doc/design_notes.rst``.
 
@@ -58,7 +61,9 @@ results and in ``doc/design_notes.rst``.
      - Padding the drain line with a wide M2 puts the cascode's inner pole
        near 32 GHz.
      - risks bw, bw_stretch
-     - M2 stays near M1's width and the drain taps are padded with cap_cmim.
+     - M2 stayed near M1's width at first. For headroom (R14) it is now
+       168 um and fills the drain taps with no pad, and the inner pole is at
+       46 GHz, not 32 GHz, because M2's fingers are 6 um.
      - gain_cell bench (gm at 20 GHz over 1 GHz, inner pole); row bw
    * - R6
      - The match budget did not add up (0.30, or -10.5 dB) and left out the
@@ -118,3 +123,119 @@ results and in ``doc/design_notes.rst``.
      - The sparam bench prints the S21 spread from 1 to 15 GHz for every code
        (flat_1_15g_db_cNN); the model bench will print the same.
      - sparam bench; the model is not built yet
+   * - R14
+     - At 1.08 V the slow corners put M1, the VGT replica's PMOS and the
+       compensation tail in triode. At slow_cold, code 11, M1 had 0.261 V of
+       Vds against 0.298 V of vdss, and the gain cells ran 5.44 mA instead of
+       6.35 mA. The bias_gen bench hid it by holding the tail drains at
+       0.45 V.
+     - blocks s21_1g, bw_boost at slow_cold
+     - M2 at 168 um, replica current 7 % lower, MPR and MPGT nine times
+       wider, Mc 14 um, Mt 32 um, Rs 33 ohm, trim diode and legs twice as
+       wide. The bias_gen bench now loads the generator with real cells.
+     - op bench, own row sat_margin at every corner (100, 64 and 57 mV at
+       tt, slow_cold and slow_hot; fast_cold in R26)
+   * - R15
+     - The rsil ends span 37 to 67 ohm. At slow_hot the 1 GHz reference rises
+       by the low-frequency divider (about 2.4 dB), and the bandwidth was
+       9.3 GHz.
+     - blocks bw at slow_hot
+     - Not closed. Three attempts and the analysis are in
+       ``doc/design_notes.rst``. A lower rsil nominal closes slow_hot only by
+       failing S11 and K at fast_cold. The row stays in signoff/pending with
+       its best figure.
+     - rows bw, s11 and k_min at every corner
+   * - R16
+     - The trim currents follow IREF, so the compensation was too strong at
+       fast_cold (S11 -7.9 dB, K 1.15 at code 11) and too weak at slow_cold
+       (bandwidth gain 12.0 %).
+     - blocked s11 at fast_cold, bw_boost at slow_cold
+     - The compensation pole moved from 7 to 14 GHz (Cs 3 um), the trim unit
+       rose to 175 uA, the input DC block went to 22 pF and the VGT
+       decoupling to 58 pF. Both rows are now met.
+     - rows s11, k_min and bw_boost at every corner; the crossings
+   * - R17
+     - At the fast, hot, 1.08 V crossing the bandwidth was 15.0 GHz, and
+       20 mismatch samples gave 14.8 to 15.4 GHz.
+     - risks bw
+     - The crossings are run by ``make crossings`` into ``doc/crossings.rst``
+       on the final circuit, and the bandwidth has its own mismatch row.
+     - ``make crossings``; own row bw_mismatch
+   * - R18
+     - The P1dB reference was the first step at -15 dBm, already 0.18 dB
+       compressed at slow_cold, so the printed P1dB was the 1.18 dB point.
+     - risks p1db
+     - The sweep opens at -30 and -25 dBm and the reference is the lowest
+       step. The post fails if that step is within 15 dB of compression.
+     - tcltest cases p1db-tanh and p1db-tanh-close-reference; row p1db
+   * - R19
+     - Start-up was shown on a 5 pF load while VGT carries 29 pF in the
+       amplifier, with a time constant near 0.67 us.
+     - risks start-up
+     - A start-up bench on the whole amplifier, with IREF arriving 1 us after
+       the supply.
+     - startup bench, own row startup (12 us at most)
+   * - R20
+     - comp_floor judged a signed figure, and at slow_cold Re Gm at 2 GHz was
+       -0.127 mS, which a row with only a maximum does not credit.
+     - minor, voids a row
+     - The bench prints max(Re Gm, 0) under the row's figure and the signed
+       value beside it.
+     - comp_cell bench, own row comp_floor
+   * - R21
+     - A bond-wire bump at 0.7 GHz lifts the 1 GHz reference at slow_cold.
+     - minor
+     - Carried in the budget. The figures (0.18 dB at 1 GHz, 0.64 GHz of
+       bandwidth, 1 % of bandwidth gain) are in ``doc/design_notes.rst``.
+     - sparam bench, run once with the bond wire shorted
+   * - R22
+     - The leaf schematics had no wires and no symbols, and several notes
+       disagreed with their devices.
+     - minor, style
+     - The leaves are drawn with wires and have symbols, and every note
+       states the present reason for the present size.
+     - reading the schematics in xschem
+   * - R23
+     - The trim scales the current but not the in-band Gm. At tt, Re Gm at
+       10 GHz is 0.37, 0.30 and 0.25 mS at codes 01, 10 and 11, and at
+       20 GHz 0.83, 0.95 and 0.96 mS. Below the pole Gm tends to s Cs, and
+       more current moves the pole instead.
+     - risks bw_boost, limits the trim
+     - Not changed in this revision. The codes still select four currents,
+       and the bandwidth rises with the code (15.9, 18.4, 19.1 and 19.3 GHz
+       at tt). Slices of Mc and Cs switched with their own tail legs would
+       scale Gm at a fixed pole.
+     - sparam bench (every code's figures)
+   * - R24
+     - Stability was thought shown at code 10 only, with code 11 at
+       fast_cold the riskiest case, and Mc's gate presents about -860 ohm in
+       series to the drain taps at 20 GHz.
+     - risks the invariant
+     - Already covered: k_min and delta_max take all four codes at every
+       corner and in the 20 mismatch samples, and the kick bench excites every
+       code.
+     - rows k_min, delta_max, their mismatch rows, ring_decay
+   * - R25
+     - The unit tail current moves with the corner (150 uA at slow_cold,
+       194 uA at fast_cold) because Mt's Vds follows the supply and MBN's
+       does not.
+     - minor
+     - Not changed. It barely moves the in-band Gm today (R23).
+     - comp_cell and bias_gen benches at the corners
+   * - R26
+     - The replica cascode MR2 leaves saturation at fast_cold (Vds 0.168 V
+       against vdss 0.235 V). The replica ratio I(M1)/(28 I(MR1)) stays
+       within 1.004 to 1.013 at every corner, so the bias is unharmed.
+     - minor, fails the own row sat_margin
+     - Not closed after three attempts (``doc/design_notes.rst``). MR2 stays
+       in the op bench, and the row stands in signoff/pending.
+     - op bench, own row sat_margin
+   * - R27
+     - Tap 1 has no compensation cell. Its gate tap is padded, but its drain
+       tap misses the sense load of about 13 fF, and M2's drain alone is
+       about 99 fF against the 120 fF tap.
+     - minor, risks s22
+     - The extraction adds 5 fF to ground and 27 fF of coupling to S2 on each
+       drain tap, which the extracted runs carry. Not padded in this
+       revision.
+     - rows s22 and bw on the extracted core

@@ -10,6 +10,10 @@ namespace eval p1db {
     variable steps 16
     # the last half of each step, 10 whole cycles, after the step has settled
     variable window 1e-9
+    # The lowest step is the small-signal reference. It must lie this far
+    # below the input 1 dB point, and the next step must agree with it.
+    variable margin 15.0
+    variable agreement 0.2
 }
 
 # amplitude of the carrier over [from, from + window) by a single-bin DFT
@@ -17,6 +21,9 @@ proc p1db::amplitude {times values from} {
     variable carrier
     variable window
     set omega [expr {2 * acos(-1) * $carrier}]
+    # Both ends move back by 1 fs, so a sample that sits on an end by
+    # rounding is counted once, and every window holds whole cycles.
+    set from [expr {$from - 1e-15}]
     set to [expr {$from + $window}]
     set in_phase 0.0
     set quadrature 0.0
@@ -59,17 +66,35 @@ proc p1db::sweep {times sources loads} {
     return $points
 }
 
-# output power where the gain first falls 1 dB below the first step's gain
+# lowest step by input power, as {pin_dbm gain_db}
+proc p1db::reference {points} {
+    variable agreement
+    set sorted [lsort -real -index 0 $points]
+    lassign [lindex $sorted 0] pin pout
+    lassign [lindex $sorted 1] pin1 pout1
+    set gain [expr {$pout - $pin}]
+    set next [expr {$pout1 - $pin1}]
+    if {abs($gain - $next) > $agreement} {
+        error [format "p1db: the gain is %.3f dB at %.1f dBm but %.3f dB at %.1f dBm, so the reference step is not small-signal or has not settled" $gain $pin $next $pin1]
+    }
+    return [list $pin $gain]
+}
+
+# output power where the gain first falls 1 dB below the lowest step's gain
 proc p1db::compression {points} {
-    lassign [lindex $points 0] pin pout
-    set reference [expr {$pout - $pin}]
+    variable margin
+    lassign [reference $points] pin_reference reference
     set previous {}
-    foreach point $points {
+    foreach point [lsort -real -index 0 $points] {
         lassign $point pin pout
         set loss [expr {$reference - ($pout - $pin)}]
         if {$loss >= 1.0} {
             lassign $previous pin0 pout0 loss0
             set share [expr {(1.0 - $loss0) / ($loss - $loss0)}]
+            set pin_1db [expr {$pin0 + $share * ($pin - $pin0)}]
+            if {$pin_1db - $pin_reference < $margin} {
+                error [format "p1db: the reference step at %.1f dBm lies only %.1f dB below the input 1 dB point, not %.0f" $pin_reference [expr {$pin_1db - $pin_reference}] $margin]
+            }
             return [expr {$pout0 + $share * ($pout - $pout0)}]
         }
         set previous [list $pin $pout $loss]
@@ -80,9 +105,9 @@ proc p1db::compression {points} {
 proc p1db::main {folder} {
     set data [table::read [file join $folder p1db.dat] 3]
     set points [sweep [table::column $data 0] [table::column $data 1] [table::column $data 2]]
-    lassign [lindex $points 0] pin pout
-    puts [format "gain_small_db = %.3f" [expr {$pout - $pin}]]
-    puts [format "p1db_dbm = %.3f" [compression $points]]
+    set p1db [compression $points]
+    puts [format "gain_small_db = %.3f" [lindex [reference $points] 1]]
+    puts [format "p1db_dbm = %.3f" $p1db]
 }
 
 if {[info script] eq $::argv0} {

@@ -19,29 +19,10 @@ Xcomp5 D5 G5 VBC VBN VDD VSS comp_cell
 Xbias IREF EN0 EN1 EN2 OFF VGT VCAS VBC VBN VDD VSS bias_gen
 
 * tap padding to 120 fF at 10 GHz
-* Gate taps hold M1 (97 fF), the INJ load of a compensation cell (10 fF at
+* Gate taps hold M1 (92 fF), the INJ load of a compensation cell (12 fF at
 * 10 GHz, 37 fF at 1 GHz) and wiring. Tap 1 has no compensation cell, so its
-* pad stands in for that load. Drain taps hold M2 (55 fF), the SENSE load
-* (7 fF) and wiring, and are padded with 48 fF.
+* pad stands in for that load. Drain taps need no pad: M2 at 168 um gives
+* 105 fF, and with the SENSE load (10 fF) and wiring they reach 120 fF.
 XpadG1 G1 VSS cap_cmim w=3.0e-6 l=3.0e-6 m=1
-XpadD1 D1 VSS cap_cmim w=5.6e-6 l=5.6e-6 m=1
-XpadD2 D2 VSS cap_cmim w=5.6e-6 l=5.6e-6 m=1
-XpadD3 D3 VSS cap_cmim w=5.6e-6 l=5.6e-6 m=1
-XpadD4 D4 VSS cap_cmim w=5.6e-6 l=5.6e-6 m=1
-XpadD5 D5 VSS cap_cmim w=5.6e-6 l=5.6e-6 m=1
 
-* estimated wire loads, 10 fF a tap
-XwireG1 G1 VSS cparasitic c=10f
-XwireG2 G2 VSS cparasitic c=10f
-XwireG3 G3 VSS cparasitic c=10f
-XwireG4 G4 VSS cparasitic c=10f
-XwireG5 G5 VSS cparasitic c=10f
-XwireD1 D1 VSS cparasitic c=10f
-XwireD2 D2 VSS cparasitic c=10f
-XwireD3 D3 VSS cparasitic c=10f
-XwireD4 D4 VSS cparasitic c=10f
-XwireD5 D5 VSS cparasitic c=10f
-XwireVCAS VCAS VSS cparasitic c=30f
-XwireVBN VBN VSS cparasitic c=30f
-XwireVBC VBC VSS cparasitic c=30f
 .ends da_core

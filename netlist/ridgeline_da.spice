@@ -7,11 +7,12 @@
 
 .subckt ridgeline_da IN OUT IREF TRIM0 TRIM1 VDD VSS
 
-* input DC block, 29 pF in four cap_rfcmim so that the plate load is simulated
+* input DC block, 22 pF in three cap_rfcmim so that the plate load is simulated
+* A fourth plate cost 1.2 dB of S11 at 10 GHz at fast_cold through its
+* substrate load, more than its 0.5 GHz reactance saves.
 XCin1 IN GIN VSS cap_rfcmim w=70e-6 l=70e-6 wfeed=5e-6
 XCin2 IN GIN VSS cap_rfcmim w=70e-6 l=70e-6 wfeed=5e-6
 XCin3 IN GIN VSS cap_rfcmim w=70e-6 l=70e-6 wfeed=5e-6
-XCin4 IN GIN VSS cap_rfcmim w=70e-6 l=70e-6 wfeed=5e-6
 
 * gate line, 300 pH a section for 120 fF taps
 XendGin G1 GIN VSS mderived_end lline=300p
@@ -23,10 +24,16 @@ XendGout G5 GT VSS mderived_end lline=300p
 XRgt GT VGT VSS rsil w=3e-6 l=20.2e-6 m=1 b=0
 
 * VGT decoupling, undamped so that the termination stays 50 ohm
+* 58 pF keeps its reactance in series with the gate termination under
+* 6 ohm at 0.5 GHz, for S11 at the low end of the band.
 XCvgt1 VGT VSS cap_cmim w=70e-6 l=70e-6 m=1
 XCvgt2 VGT VSS cap_cmim w=70e-6 l=70e-6 m=1
 XCvgt3 VGT VSS cap_cmim w=70e-6 l=70e-6 m=1
 XCvgt4 VGT VSS cap_cmim w=70e-6 l=70e-6 m=1
+XCvgt5 VGT VSS cap_cmim w=70e-6 l=70e-6 m=1
+XCvgt6 VGT VSS cap_cmim w=70e-6 l=70e-6 m=1
+XCvgt7 VGT VSS cap_cmim w=70e-6 l=70e-6 m=1
+XCvgt8 VGT VSS cap_cmim w=70e-6 l=70e-6 m=1
 
 * drain line
 XendDin D1 DT VSS mderived_end lline=300p

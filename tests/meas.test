@@ -4,7 +4,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
-foreach file {touchstone rf table prbs eye p1db} {
+foreach file {touchstone rf table prbs eye p1db startup op} {
     source [file join $root meas $file.tcl]
 }
 source [file join $root meas sparam.tcl]
@@ -212,24 +212,36 @@ test table-missing {a missing table fails} -body {
     table::read [file join $::cases none.dat]
 } -returnCodes error -match glob -result {*no file*}
 
-# P1dB on a cubic amplifier: y = a1 x - a3 x^3 at 10 GHz
-proc synthetic_compressor {a1 a3} {
+# P1dB on synthetic amplifiers at 10 GHz, stepped as the bench steps
+set bench_levels {-30 -25 -13 -12 -11 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0}
+
+# output as a function of the incident wave, 2 ns a level, 1 ps sampling,
+# up to and including the end of the last level as the bench's run does
+proc synthetic_amplifier {levels transfer {settling {}}} {
     set times {}
     set sources {}
     set loads {}
     set omega [expr {2 * acos(-1) * 10e9}]
-    for {set i 0} {$i < 32000} {incr i} {
+    set last [expr {[llength $levels] - 1}]
+    for {set i 0} {$i <= 2000 * [llength $levels]} {incr i} {
         set time [expr {$i * 1e-12}]
-        set k [expr {$i / 2000}]
-        # open-circuit amplitude for -20 + k dBm available
-        set amplitude [expr {sqrt(0.4 * pow(10.0, (-20.0 + $k) / 10.0))}]
+        set level [lindex $levels [expr {min($i / 2000, $last)}]]
+        # open-circuit amplitude for the available power in dBm
+        set amplitude [expr {sqrt(0.4 * pow(10.0, $level / 10.0))}]
         set source [expr {$amplitude * sin($omega * $time)}]
-        set incident [expr {$source / 2.0}]
+        set load [apply $transfer [expr {$source / 2.0}]]
+        if {$settling ne ""} {
+            set load [expr {$load * [apply $settling $time]}]
+        }
         lappend times $time
         lappend sources $source
-        lappend loads [expr {$a1 * $incident - $a3 * $incident * $incident * $incident}]
+        lappend loads $load
     }
     return [list $times $sources $loads]
+}
+
+proc synthetic_compressor {a1 a3} {
+    synthetic_amplifier $::bench_levels [list x "expr {$a1 * \$x - $a3 * \$x * \$x * \$x}"]
 }
 
 test p1db-cubic {output P1dB of a cubic with a1 = 3, a3 = 20} -body {
@@ -247,5 +259,266 @@ test p1db-linear {a linear amplifier never compresses, which fails} -body {
     lassign [synthetic_compressor 3.0 0.0] times sources loads
     p1db::compression [p1db::sweep $times $sources $loads]
 } -returnCodes error -match glob -result {*before 1 dB compression*}
+
+# A tanh stage, y = 0.6 tanh(3 x / 0.6), compresses softly, and the -13 dBm
+# step is already 0.26 dB down. Its fundamental is summed over one period, and the
+# 1 dB point is found by bisection, apart from the code under test.
+set tanh_stage {x {expr {0.6 * tanh(3.0 * $x / 0.6)}}}
+
+proc tanh_fundamental {amplitude} {
+    set sum 0.0
+    set count 4096
+    for {set i 0} {$i < $count} {incr i} {
+        set angle [expr {2 * acos(-1) * $i / $count}]
+        set sum [expr {$sum + 0.6 * tanh(3.0 * $amplitude * sin($angle) / 0.6) * sin($angle)}]
+    }
+    return [expr {2.0 * $sum / $count}]
+}
+
+proc tanh_p1db_dbm {} {
+    set low 1e-3
+    set high 1.0
+    set target [expr {pow(10, -0.05)}]
+    for {set i 0} {$i < 60} {incr i} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[tanh_fundamental $middle] / (3.0 * $middle) > $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set output [tanh_fundamental $low]
+    return [expr {10 * log10($output * $output / 100.0 / 1e-3)}]
+}
+
+test p1db-tanh {output P1dB of the tanh stage from the -30 dBm reference} -body {
+    lassign [synthetic_amplifier $bench_levels $tanh_stage] times sources loads
+    p1db::compression [p1db::sweep $times $sources $loads]
+} -match near -result [list [tanh_p1db_dbm] 0.1]
+
+test p1db-tanh-gain {the reference gain is the small-signal 20 log 3} -body {
+    lassign [synthetic_amplifier $bench_levels $tanh_stage] times sources loads
+    lindex [p1db::reference [p1db::sweep $times $sources $loads]] 1
+} -match near -result {9.542 0.02}
+
+test p1db-tanh-descending {the lowest step is the reference in either order} -body {
+    lassign [synthetic_amplifier $bench_levels $tanh_stage] times sources loads
+    set rising [p1db::compression [p1db::sweep $times $sources $loads]]
+    lassign [synthetic_amplifier [lreverse $bench_levels] $tanh_stage] times sources loads
+    set points [p1db::sweep $times $sources $loads]
+    list [format %.2f [lindex [p1db::reference $points] 0]] [expr {abs([p1db::compression $points] - $rising) < 0.001}]
+} -result {-30.00 1}
+
+test p1db-tanh-first-step {a reference taken from the compressed -13 dBm step reads 0.5 dB high or more} -setup {
+    set saved $p1db::margin
+    set p1db::margin 0.0
+} -body {
+    lassign [synthetic_amplifier [lrange $bench_levels 2 end] $tanh_stage] times sources loads
+    expr {[p1db::compression [p1db::sweep $times $sources $loads]] - [tanh_p1db_dbm] > 0.5}
+} -cleanup {
+    set p1db::margin $saved
+} -result 1
+
+test p1db-tanh-close-reference {a reference within 15 dB of compression fails} -body {
+    lassign [synthetic_amplifier [lrange $bench_levels 2 end] $tanh_stage] times sources loads
+    p1db::compression [p1db::sweep $times $sources $loads]
+} -returnCodes error -match glob -result {*reference step at -13.0 dBm lies only*}
+
+test p1db-unsettled {a first step still settling fails} -body {
+    lassign [synthetic_amplifier $bench_levels $tanh_stage {t {expr {1.0 - 0.5 * exp(-$t / 1e-9)}}}] times sources loads
+    p1db::compression [p1db::sweep $times $sources $loads]
+} -returnCodes error -match glob -result {*has not settled*}
+
+test p1db-swapped {swapped source and load columns never compress, which fails} -body {
+    lassign [synthetic_amplifier $bench_levels $tanh_stage] times sources loads
+    p1db::compression [p1db::sweep $times $loads $sources]
+} -returnCodes error -match glob -result {*before 1 dB compression*}
+
+test p1db-short {a run of two steps fails} -body {
+    lassign [synthetic_amplifier {-30 -25} $tanh_stage] times sources loads
+    p1db::sweep $times $sources $loads
+} -returnCodes error -match glob -result {*only 2 steps*}
+
+test p1db-missing {a run folder with no table fails} -setup {
+    set folder [makeDirectory p1db_empty]
+} -body {
+    p1db::main $folder
+} -cleanup {
+    removeDirectory p1db_empty
+} -returnCodes error -match glob -result {*no file*p1db.dat}
+
+# Start-up settling on synthetic runs: IREF ramps in from 1.0 to 1.1 us, and
+# a first-order signal with time constant tau settles to 1 % in tau ln 100.
+proc startup_run {folder end signals} {
+    set names [list time iref_ua {*}[dict keys $signals]]
+    set lines [list [join $names " "]]
+    for {set i 0} {$i * 5e-9 <= $end * 1.000001} {incr i} {
+        set time [expr {$i * 5e-9}]
+        set iref [expr {100.0 * min(max(($time - 1.0e-6) / 100e-9, 0.0), 1.0)}]
+        set after [expr {max($time - 1.1e-6, 0.0)}]
+        set row [list $time $iref]
+        foreach body [dict values $signals] {
+            lappend row [apply [list t $body] $after]
+        }
+        lappend lines [join $row " "]
+    }
+    set handle [open [file join $folder startup.dat] w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+proc startup_figure {folder name} {
+    set text [capture startup::main $folder]
+    if {![regexp -line "^$name = (\\S+)$" $text -> value]} {
+        error "no $name in: $text"
+    }
+    return $value
+}
+
+set rising {expr {0.85 * (1.0 - exp(-$t / 0.7e-6))}}
+set falling {expr {0.6 * (1.0 + exp(-$t / 0.35e-6))}}
+
+test startup-rising {a rise with tau 0.7 us settles 3224 ns after IREF arrives} -setup {
+    set folder [makeDirectory startup_rising]
+    startup_run $folder 15.1e-6 [dict create vgt_v $rising]
+} -body {
+    startup_figure $folder settle_ns
+} -cleanup {
+    removeDirectory startup_rising
+} -match near -result {3223.6 5}
+
+test startup-worst {the slower signal sets the figure in either column order} -setup {
+    set folder [makeDirectory startup_order]
+} -body {
+    set result {}
+    foreach order [list [dict create vgt_v $rising vbn_v $falling] [dict create vbn_v $falling vgt_v $rising]] {
+        startup_run $folder 15.1e-6 $order
+        lappend result [expr {round([startup_figure $folder settle_ns])}] [expr {round([startup_figure $folder settle_vbn_ns])}]
+    }
+    set result
+} -cleanup {
+    removeDirectory startup_order
+} -result {3224 1612 3224 1612}
+
+test startup-short {a run that ends before the signal is still fails} -setup {
+    set folder [makeDirectory startup_short]
+    startup_run $folder 5.1e-6 [dict create vgt_v $rising]
+} -body {
+    startup::main $folder
+} -cleanup {
+    removeDirectory startup_short
+} -returnCodes error -match glob -result {*vgt_v*last fifth of the run}
+
+test startup-ringing {a signal that keeps ringing within the band fails} -setup {
+    set folder [makeDirectory startup_ringing]
+    startup_run $folder 15.1e-6 [dict create vbn_v {expr {0.6 * (1.0 + 0.004 * sin(2e7 * $t) * ($t < 13e-6))}}]
+} -body {
+    startup::main $folder
+} -cleanup {
+    removeDirectory startup_ringing
+} -returnCodes error -match glob -result {*vbn_v still moves*}
+
+test startup-no-iref {a run in which IREF never arrives fails} -setup {
+    set folder [makeDirectory startup_no_iref]
+    startup_run $folder 15.1e-6 [dict create vgt_v $rising]
+    set handle [open [file join $folder startup.dat]]
+    set text [read $handle]
+    close $handle
+    set lines [lmap line [split [string trim $text] \n] {
+        expr {[string is double -strict [lindex $line 0]] ? [lreplace $line 1 1 0.0] : $line}
+    }]
+    set handle [open [file join $folder startup.dat] w]
+    puts $handle [join $lines \n]
+    close $handle
+} -body {
+    startup::main $folder
+} -cleanup {
+    removeDirectory startup_no_iref
+} -returnCodes error -match glob -result {*IREF is zero*never arrives}
+
+test startup-zero {a signal that ends at zero has no band, which fails} -setup {
+    set folder [makeDirectory startup_zero]
+    startup_run $folder 15.1e-6 [dict create vrd2_v {expr {0.0}}]
+} -body {
+    startup::main $folder
+} -cleanup {
+    removeDirectory startup_zero
+} -returnCodes error -match glob -result {*vrd2_v ends at zero*}
+
+test startup-columns {a table without the IREF column fails} -setup {
+    set folder [makeDirectory startup_columns]
+    set handle [open [file join $folder startup.dat] w]
+    puts $handle "time vgt_v\n0 0\n1e-6 0.5\n2e-6 0.8"
+    close $handle
+} -body {
+    startup::main $folder
+} -cleanup {
+    removeDirectory startup_columns
+} -returnCodes error -match glob -result {*not time, iref_ua*}
+
+test startup-missing {a run folder with no table fails} -setup {
+    set folder [makeDirectory startup_empty]
+} -body {
+    startup::main $folder
+} -cleanup {
+    removeDirectory startup_empty
+} -returnCodes error -match glob -result {*no file*startup.dat}
+
+# Saturation margin
+
+proc op_text {name} {
+    set handle [open [file join $::cases $name]]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+test op-worst {the comp tail at code 11 holds the least margin, 40 mV} -body {
+    lassign [op::worst [op::devices [op_text op_tables.log]] 1.2] margin code model
+    list [format %.4f $margin] $code $model
+} -result {0.0400 11 xdut.xcore.xcomp2.x}
+
+test op-order {the same tables with the codes reversed give the same device} -body {
+    set text [op_text op_tables.log]
+    set blocks [regexp -all -inline {trim code \d\d\n(?:(?!trim code).*\n?)*} $text]
+    lassign [op::worst [op::devices [join [lreverse $blocks] \n]] 1.2] margin code model
+    list [format %.4f $margin] $code $model
+} -result {0.0400 11 xdut.xcore.xcomp2.x}
+
+test op-switch {a switch at the rail is left out, and is judged when the rail is higher} -body {
+    set text [op_text op_tables.log]
+    list [format %.4f [lindex [op::worst [op::devices $text] 1.2] 0]] \
+        [format %.4f [lindex [op::worst [op::devices $text] 1.5] 0]]
+} -result {0.0400 -0.5900}
+
+test op-report {the post prints the margin in mV} -setup {
+    set folder [makeDirectory op_run]
+    file copy -force [file join $::cases op_tables.log] [file join $folder run.log]
+} -body {
+    capture op::main $folder 1.2
+} -cleanup {
+    removeDirectory op_run
+} -match glob -result {*sat_margin_mv = 40.00*}
+
+test op-garbled {a MOS table with a word for a number fails with its line} -body {
+    op::devices [string map {0.350000 abc} [op_text op_tables.log]]
+} -returnCodes error -match glob -result {*'abc' on line*}
+
+test op-short-row {a row with a value missing fails} -body {
+    op::devices [string map {"0.290000              0.400000" "0.290000"} [op_text op_tables.log]]
+} -returnCodes error -match glob -result {*should hold vds*}
+
+test op-missing-code {tables without code 11 fail} -body {
+    set text [op_text op_tables.log]
+    op::worst [op::devices [string range $text 0 [string first "trim code 11" $text]-1]] 1.2
+} -returnCodes error -match glob -result {*no device table for trim code 11*}
+
+test op-missing {a run folder with no log fails} -setup {
+    set folder [makeDirectory op_empty]
+} -body {
+    op::main $folder 1.2
+} -cleanup {
+    removeDirectory op_empty
+} -returnCodes error -match glob -result {*no *run.log}
 
 cleanupTests

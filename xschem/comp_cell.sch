@@ -4,60 +4,90 @@ K {}
 V {}
 S {}
 E {}
-T {Loss-compensation cell: capacitively degenerated Mc senses the drain line and injects into the gate line} 40 -320 0 0 0.3 0.3 {}
-C {iopin.sym} 40 -240 0 0 {name=p1 lab=SENSE}
-C {iopin.sym} 40 -220 0 0 {name=p2 lab=INJ}
-C {iopin.sym} 40 -200 0 0 {name=p3 lab=VBC}
-C {iopin.sym} 40 -180 0 0 {name=p4 lab=VBN}
-C {iopin.sym} 40 -160 0 0 {name=p5 lab=VDD}
-C {iopin.sym} 40 -140 0 0 {name=p6 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=Cc1 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 200 -30 0 0 {name=l1 lab=gate}
-C {lab_pin.sym} 200 30 0 0 {name=l2 lab=SENSE}
-T {38 fF, smallest plate. With Rg the corner is 2 GHz,
-and against the gate node it taps the sense down
-by about 0.8, which buys linearity.
-Bottom plate on SENSE, where the drain line needs padding anyway} 60 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 300 0 0 0 {name=Rg w=1e-6 l=1.3e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 -30 0 0 {name=l3 lab=VBC}
-C {lab_pin.sym} 300 30 0 0 {name=l4 lab=gate}
-T {2.0 kOhm, sets the sense corner.
-Loads the drain line with 0.35 mS above 10 GHz} 240 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 0 0 0 {name=Mc l=0.13u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 0 0 0 {name=l5 lab=gate}
-C {lab_pin.sym} 480 -30 0 0 {name=l6 lab=drain}
-C {lab_pin.sym} 480 30 0 0 {name=l7 lab=source}
-C {lab_pin.sym} 480 0 0 0 {name=l8 lab=VSS}
-T {30 uA/um at code 10, gm near 2 mS and fT near 30 GHz.
-Narrower raises Vgs, which slow_cold cannot afford,
-and wider adds Cgd across the two lines.
-The kit model computes the junction areas} 420 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 0 0 0 {name=Rd w=1e-6 l=2.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 640 -30 0 0 {name=l9 lab=VDD}
-C {lab_pin.sym} 640 30 0 0 {name=l10 lab=drain}
-T {794 Ohm keeps Ic Rd near 0.27 V at code 11.
-Through Cc2 it is a 1 mS loss on the gate line,
-so it is as large as the headroom allows} 600 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 760 0 0 0 {name=Cc2 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 760 -30 0 0 {name=l11 lab=drain}
-C {lab_pin.sym} 760 30 0 0 {name=l12 lab=INJ}
-T {38 fF, corner near 5 GHz with Rd. Kept small
-because all of it sits on the gate tap at 1 GHz.
-Bottom plate on INJ, not on the drain} 760 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 460 200 0 0 {name=Cs model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 460 170 0 0 {name=l13 lab=source}
-C {lab_pin.sym} 460 230 0 0 {name=l14 lab=VSS}
-T {38 fF with Cgs and the tail parasitics puts the
-pole near 7 GHz. A higher pole needs more current
-for the same Gm at 20 GHz and clips earlier} 420 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 200 0 0 {name=Rs w=1e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 640 170 0 0 {name=l15 lab=source}
-C {lab_pin.sym} 640 230 0 0 {name=l16 lab=tail}
-T {199 Ohm, about 0.05 V at code 10} 600 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=Mt l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 200 0 0 {name=l17 lab=VBN}
-C {lab_pin.sym} 820 170 0 0 {name=l18 lab=tail}
-C {lab_pin.sym} 820 230 0 0 {name=l19 lab=VSS}
-C {lab_pin.sym} 820 200 0 0 {name=l20 lab=VSS}
-T {Four fingers of the bias generator diode, a 4:1 mirror.
-ro near 13 kOhm gives gm Rdc near 26 at code 10} 780 260 0 0 0.2 0.2 {}
+T {loss-compensation cell} 120 -800 0 0 0.3 0.3 {}
+T {Figures are from the comp_cell bench and from an operating point of the whole
+amplifier, at tt unless a corner is named.} 120 -760 0 0 0.2 0.2 {}
+T {2.1 kOhm. With Cc1 it sets the sense corner,
+and above it Rg loads the drain tap with
+about 0.34 mS.} 140 -520 0 0 0.2 0.2 {}
+T {38 fF. The corner 1/(2 pi Rg Cc1)
+is near 2 GHz. Against the gate node
+Cc1 passes about 0.8 of the sense
+swing, which helps linearity. Bottom
+plate (c1) on SENSE, whose tap is
+padded anyway.} 140 -370 0 0 0.2 0.2 {}
+T {790 ohm. Through Cc2 it loads the gate tap with
+about 0.8 mS at 10 GHz, so it is as large as the
+headroom allows. Ic Rd is 0.41 V at code 11,
+which leaves Mc 0.34 V of Vds (vdss 0.24 V).} 720 -580 0 0 0.2 0.2 {}
+T {38 fF. The corner 1/(2 pi Rd Cc2) is near 5 GHz.
+Below it nearly all of Cc2 sits on the gate tap
+(37 fF at 1 GHz), so it is kept small. Bottom
+plate (c1) on INJ, away from the drain.} 880 -480 0 0 0.2 0.2 {}
+T {14 um in 1 um fingers, 25 uA/um and gm 3.2 mS
+at code 10. The width keeps Vgs near 0.70 V, so
+Mt keeps its Vds at slow_cold. Wider adds Cgd
+across the two lines.} 720 -200 0 0 0.2 0.2 {}
+T {3 um square (14 fF), which puts the pole at 14.2 GHz
+(7 GHz at 5 um). The negative conductance then grows above
+10 GHz, where S11 is no longer judged, and S11 closed
+at fast_cold. At code 10 Re Gm is -0.066 mS at 2 GHz
+and 0.91 mS at 20 GHz, and Ic/abs(Gm) at 10 GHz is
+0.62 V.} 920 -110 0 0 0.2 0.2 {}
+T {About 33 ohm, the DC path to the tail.
+Ic Rs comes out of the Vds of Mt, so Rs
+is 6 um wide and short (18 mV at code 11).} 140 -80 0 0 0.2 0.2 {}
+T {32 um, four times MBN in bias_gen, so the tail runs
+4 x the leg current (192, 356 and 514 uA at codes 01,
+10 and 11). L = 0.5 um for ro. The width keeps vdss low,
+so at slow_cold and code 11 Mt has 0.28 V of Vds
+against 0.19 V of vdss.} 140 110 0 0 0.2 0.2 {}
+N 120 -640 600 -640 {lab=VDD}
+N 600 -640 600 -530 {lab=VDD}
+N 600 -470 600 -380 {lab=drain}
+N 600 -380 600 -250 {lab=drain}
+N 600 -380 700 -380 {lab=drain}
+N 700 -380 770 -380 {lab=drain}
+N 830 -380 1080 -380 {lab=INJ}
+N 120 -220 270 -220 {lab=SENSE}
+N 330 -220 440 -220 {lab=gate}
+N 440 -220 510 -220 {lab=gate}
+N 510 -220 560 -220 {lab=gate}
+N 120 -420 440 -420 {lab=VBC}
+N 440 -420 440 -350 {lab=VBC}
+N 440 -290 440 -220 {lab=gate}
+N 600 -190 600 -120 {lab=source}
+N 600 -120 600 -90 {lab=source}
+N 600 -120 720 -120 {lab=source}
+N 720 -120 840 -120 {lab=source}
+N 600 -30 600 20 {lab=tail}
+N 600 20 600 50 {lab=tail}
+N 120 80 560 80 {lab=VBN}
+N 120 200 600 200 {lab=VSS}
+N 600 200 740 200 {lab=VSS}
+N 740 200 840 200 {lab=VSS}
+N 840 200 1240 200 {lab=VSS}
+N 600 110 600 200 {lab=VSS}
+N 600 80 740 80 {lab=VSS}
+N 740 80 740 200 {lab=VSS}
+N 840 -60 840 200 {lab=VSS}
+N 600 -220 1240 -220 {lab=VSS}
+N 1240 -220 1240 200 {lab=VSS}
+C {ipin.sym} 120 -220 0 0 {name=p1 lab=SENSE}
+C {opin.sym} 1080 -380 0 0 {name=p2 lab=INJ}
+C {ipin.sym} 120 -420 0 0 {name=p3 lab=VBC}
+C {ipin.sym} 120 80 0 0 {name=p4 lab=VBN}
+C {iopin.sym} 120 -640 0 1 {name=p5 lab=VDD}
+C {iopin.sym} 120 200 0 1 {name=p6 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 300 -220 1 0 {name=Cc1 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 440 -320 0 0 {name=Rg w=1e-6 l=1.3e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 -220 0 0 {name=Mc l=0.13u w=14u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 600 -500 0 0 {name=Rd w=1e-6 l=2.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 800 -380 3 0 {name=Cc2 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 840 -90 0 0 {name=Cs model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 600 -60 0 0 {name=Rs w=6e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 80 0 0 {name=Mt l=0.5u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_wire.sym} 700 -380 0 0 {name=l1 lab=drain}
+C {lab_wire.sym} 510 -220 0 0 {name=l2 lab=gate}
+C {lab_wire.sym} 720 -120 0 0 {name=l3 lab=source}
+C {lab_wire.sym} 600 20 0 0 {name=l4 lab=tail}

@@ -4,27 +4,44 @@ K {}
 V {}
 S {}
 E {}
-T {cascode gain cell} 40 -260 0 0 0.3 0.3 {}
-T {junction areas and perimeters are left to the kit model (as=0)} 40 -230 0 0 0.2 0.2 {}
-C {iopin.sym} 40 -200 0 0 {name=p1 lab=G}
-C {iopin.sym} 40 -180 0 0 {name=p2 lab=D}
-C {iopin.sym} 40 -160 0 0 {name=p3 lab=VCAS}
-C {iopin.sym} 40 -140 0 0 {name=p4 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M1 l=0.13u w=56u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {20 x 2u fingers keep the gate near 70 fF a tap.
-2u fingers match the bias replica.} 250 10 0 0 0.2 0.2 {}
-C {lab_pin.sym} 180 0 0 0 {name=l1 lab=G}
-C {lab_pin.sym} 220 -30 0 0 {name=l2 lab=S2}
-C {lab_pin.sym} 220 30 0 0 {name=l3 lab=VSS}
-C {lab_pin.sym} 220 0 0 0 {name=l4 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -100 0 0 {name=M2 l=0.13u w=84u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {1.5 x M1 in 3u fingers lowers Vgs to give M1 headroom.
-Wider would push the drain past 40 fF.} 250 -90 0 0 0.2 0.2 {}
-C {lab_pin.sym} 180 -100 0 0 {name=l5 lab=VCAS}
-C {lab_pin.sym} 220 -130 0 0 {name=l6 lab=D}
-C {lab_pin.sym} 220 -70 0 0 {name=l7 lab=S2}
-C {lab_pin.sym} 220 -100 0 0 {name=l8 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 560 -100 0 0 {name=C1 model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
-T {about 0.73 pF, ten times the gate of M2} 590 -90 0 0 0.2 0.2 {}
-C {lab_pin.sym} 560 -130 0 0 {name=l9 lab=VCAS}
-C {lab_pin.sym} 560 -70 0 0 {name=l10 lab=VSS}
+T {cascode gain cell} 40 -500 0 0 0.3 0.3 {}
+T {The kit model computes as, ad, ps and pd from w and ng, so they are not set here.
+Figures are from the gain_cell bench at tt, which takes VGT from the bias generator (5.89 mA).
+The VCAS corner is from the whole amplifier.} 40 -460 0 0 0.2 0.2 {}
+T {0.73 pF. At 10 GHz VCAS moves about 14 %
+as much as S2. With RCAS in bias_gen and
+the five cells, the corner 1/(2 pi RCAS 5 C1)
+is near 20 MHz.} 40 -320 0 0 0.2 0.2 {}
+T {168 um, 3 x M1 in 6 um fingers. The low Vgs leaves
+M1 70 mV over vdss at slow_cold (Vds 0.357 V against
+0.287 V). Its drain brings the cell to 105 fF, which
+fills the drain tap without padding. Inner pole
+46 GHz.} 530 -260 0 0 0.2 0.2 {}
+T {56 um in 28 fingers of 2 um, gm 29.1 mS at 1 GHz
+and 27.2 mS at 20 GHz. The gate is 91 fF at 10 GHz
+with its Miller share, held by the 120 fF line taps.
+MR1 in bias_gen copies one 2 um finger.} 530 -125 0 0 0.2 0.2 {}
+N 400 -340 400 -230 {lab=D}
+N 400 -340 680 -340 {lab=D}
+N 400 -170 400 -150 {lab=S2}
+N 400 -150 400 -130 {lab=S2}
+N 240 -100 360 -100 {lab=G}
+N 80 -200 160 -200 {lab=VCAS}
+N 160 -200 360 -200 {lab=VCAS}
+N 80 0 160 0 {lab=VSS}
+N 160 0 400 0 {lab=VSS}
+N 400 0 500 0 {lab=VSS}
+N 160 -140 160 0 {lab=VSS}
+N 400 -70 400 0 {lab=VSS}
+N 400 -200 500 -200 {lab=VSS}
+N 500 -200 500 -100 {lab=VSS}
+N 500 -100 500 0 {lab=VSS}
+N 400 -100 500 -100 {lab=VSS}
+C {ipin.sym} 240 -100 0 0 {name=p1 lab=G}
+C {opin.sym} 680 -340 0 0 {name=p2 lab=D}
+C {ipin.sym} 80 -200 0 0 {name=p3 lab=VCAS}
+C {iopin.sym} 80 0 0 1 {name=p4 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 -100 0 0 {name=M1 l=0.13u w=56u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 -200 0 0 {name=M2 l=0.13u w=168u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 160 -170 0 0 {name=C1 model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
+C {lab_wire.sym} 400 -150 0 0 {name=l1 lab=S2}

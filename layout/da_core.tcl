@@ -1,0 +1,725 @@
+# da_core drawn from the kit's Magic device generators (make layout)
+
+# Device sizes from xschem/*.sch: {w l ng} for MOS (total w, um), {w l} for R and C
+array set size {
+    gain.M1    {56 0.13 28}
+    gain.M2    {168 0.13 28}
+    gain.C1    {22 22}
+
+    comp.Mc    {14 0.13 14}
+    comp.Mt    {32 0.5 16}
+    comp.Rd    {1 2.8}
+    comp.Rs    {6 0.5}
+    comp.Rg    {1 1.3}
+    comp.Cc1   {5 5}
+    comp.Cc2   {5 5}
+    comp.Cs    {3 3}
+
+    pad.G1     {3 3}
+
+    bias.MN0   {16 2 8}
+    bias.MNR   {8 2 4}
+    bias.MNT   {14 2 7}
+    bias.MPR   {108 0.5 18}
+    bias.MPGT  {432 0.5 72}
+    bias.MPT   {64 2 16}
+    bias.ML    {32 2 8}
+    bias.MPTS  {16 0.13 8}
+    bias.MS    {8 0.13 4}
+    bias.MIP   {1 0.13 1}
+    bias.MIN   {0.5 0.13 1}
+    bias.MR2   {6 0.13 1}
+    bias.MR1   {2 0.13 1}
+    bias.MBN   {8 0.5 4}
+    bias.MOFF  {2 0.13 1}
+    bias.RCAS  {1 7.4}
+    bias.RGT   {0.5 3.27}
+    bias.RBC   {1 7.4}
+    bias.CBC   {20 20}
+    bias.CBN   {20 20}
+}
+
+# x of the gate lane on TopMetal2 in every column
+set lane_g 1.4
+
+# via N joins metal N to N+1 (metal6 and metal7 are TopMetal1 and 2): its
+# size, and the pads below and above it
+array set via_size {1 0.3 2 0.3 3 0.3 4 0.3 5 0.8 6 2.0}
+array set pad_below {1 0.5 2 0.5 3 0.5 4 0.5 5 1.0 6 2.4}
+array set pad_above {1 0.5 2 0.5 3 0.5 4 0.5 5 2.4 6 2.4}
+
+# ------------------------------------------------------------------
+# Drawing primitives, all in um on the 5 nm grid
+
+proc ongrid {v} {return [format %.3f [expr {round($v * 200.0) / 200.0}]]}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [ongrid [expr {min($x1,$x2)}]]um [ongrid [expr {min($y1,$y2)}]]um \
+        [ongrid [expr {max($x1,$x2)}]]um [ongrid [expr {max($y1,$y2)}]]um
+    paint $layer
+}
+
+proc square {layer x y side} {
+    set h [expr {$side / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# wire of width w from (x1,y1) to (x2,y2), one of them straight
+proc wire {level w x1 y1 x2 y2} {
+    set h [expr {$w / 2.0}]
+    if {$x1 == $x2} {
+        rect metal$level [expr {$x1 - $h}] $y1 [expr {$x1 + $h}] $y2
+    } else {
+        rect metal$level $x1 [expr {$y1 - $h}] $x2 [expr {$y1 + $h}]
+    }
+}
+
+proc stack {x y lo hi} {
+    global via_size pad_below pad_above
+    for {set level $lo} {$level < $hi} {incr level} {
+        square metal$level $x $y $pad_below($level)
+        square metal[expr {$level + 1}] $x $y $pad_above($level)
+    }
+    for {set level $lo} {$level < $hi} {incr level} {
+        square via$level $x $y $via_size($level)
+    }
+}
+
+# a port label needs metal of its own cell under it
+proc pin {name level x y} {
+    square metal$level $x $y 0.4
+    box values [ongrid $x]um [ongrid $y]um [ongrid $x]um [ongrid $y]um
+    label $name c metal$level
+}
+
+# ------------------------------------------------------------------
+# Devices from the kit's generators, with their extent and terminal places
+
+proc device {kind args} {
+    global extent term
+    set parameters [magic::gencell_defaults $kind sg13g2 [dict create {*}$args]]
+    set cell ${kind}_[magic::get_gencell_hash $parameters]
+    if {[info exists extent($cell)]} {return $cell}
+    set here [cellname list self]
+    magic::gencell_makecell sg13g2::$kind {*}$args
+    load $cell
+    foreach name {D S G D0 S1 R1 R2} {
+        box values -999um -999um -999um -999um
+        findlabel $name
+        if {[lindex [box values] 0] != -999} {
+            set term($cell,$name) [lrange [box values] 0 1]
+        }
+    }
+    load measure
+    box values 0 0 0 0
+    getcell $cell child 0 0
+    identify $cell
+    select cell $cell
+    set extent($cell) [box values]
+    if {$here ne ""} {load $here}
+    return $cell
+}
+
+proc mos {kind w l ng args} {
+    device $kind w [ongrid [expr {double($w) / $ng}]] l $l nf $ng m 1 \
+        conn_gates 1 topc 1 botc 0 viagate 0 guard 0 {*}$args
+}
+
+proc place {cell name x y} {
+    box values [ongrid $x]um [ongrid $y]um [ongrid $x]um [ongrid $y]um
+    getcell $cell child 0 0
+    identify $name
+}
+
+# x of every source/drain column of a placed MOS, and the y of its metal2 ends
+proc columns {cell x y} {
+    global term
+    if {[info exists term($cell,D0)]} {
+        lassign $term($cell,D0) x0 yc
+        set step [expr {[lindex $term($cell,S1) 0] - $x0}]
+        set nf [dict get [cellname list property $cell parameters] nf]
+    } else {
+        lassign $term($cell,D) x0 yc
+        set step [expr {[lindex $term($cell,S) 0] - $x0}]
+        set nf 1
+    }
+    set w [dict get [cellname list property $cell parameters] w]
+    set xs {}
+    for {set k 0} {$k <= $nf} {incr k} {lappend xs [expr {$x + $x0 + $k * $step}]}
+    set half [expr {$w / 2.0 - 0.135}]
+    return [list $xs [expr {$y + $yc - $half}] [expr {$y + $yc + $half}]]
+}
+
+proc every_other {items first} {
+    set out {}
+    for {set k $first} {$k < [llength $items]} {incr k 2} {lappend out [lindex $items $k]}
+    return $out
+}
+
+# metal3 strap across metal2 columns, with via2 on the chosen ones
+proc strap {xs y1 y2 {x_from {}} {x_to {}}} {
+    set lo [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+    set hi [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+    if {$x_from ne {}} {set lo [expr {min($lo, $x_from)}]}
+    if {$x_to ne {}} {set hi [expr {max($hi, $x_to)}]}
+    rect metal3 $lo $y1 $hi $y2
+    foreach x $xs {
+        rect via2 [expr {$x - 0.1}] [expr {$y1 + 0.05}] [expr {$x + 0.1}] [expr {$y2 - 0.05}]
+    }
+}
+
+proc tap {kind x1 y1 x2 y2} {
+    set diff [expr {$kind eq "ntap" ? "nsd" : "psd"}]
+    set cont [expr {$kind eq "ntap" ? "nsc" : "psc"}]
+    rect $diff $x1 $y1 $x2 $y2
+    rect metal1 [expr {$x1 + 0.02}] [expr {$y1 + 0.02}] [expr {$x2 - 0.02}] [expr {$y2 - 0.02}]
+    rect $cont [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
+}
+
+# ------------------------------------------------------------------
+# Rows of devices with routing channels between them. Drains, gates and
+# upper resistor ends go up on metal2 to a metal3 track in the channel
+# above, sources, lower ends and taps go down. Each net has one metal4
+# spine right of the rows that joins its tracks. Tracks and spines are
+# laid out in the order given. A local net has one track and no spine,
+# and its track ends at its last stub.
+
+set track_pitch 0.7
+set spine_pitch 0.8
+
+proc block {rows x0 y0 order {gap 1.0} {local {}}} {
+    global extent term track_pitch spine_pitch spine
+    array unset spine
+    array unset ::track_span
+
+    # terminals of every item, relative to its place
+    set nrows [llength $rows]
+    set right $x0
+    for {set r 0} {$r < $nrows} {incr r} {
+        set x $x0
+        set top 0
+        set items {}
+        foreach item [lindex $rows $r] {
+            lassign $item kind cell
+            if {$kind eq "tap"} {
+                set box [list 0 -3.0 0.8 0]
+                set xo 0
+                set yo 0
+            } else {
+                set box $extent($cell)
+                set xo [expr {-[lindex $box 0]}]
+                set yo [expr {-[lindex $box 3]}]
+            }
+            lappend items [list $item [expr {$x + $xo}] $yo]
+            set top [expr {max($top, [lindex $box 3] - [lindex $box 1])}]
+            set x [expr {$x + [lindex $box 2] - [lindex $box 0] + $gap}]
+        }
+        set right [expr {max($right, $x)}]
+        set placed($r) $items
+        set height($r) $top
+    }
+
+    # nets of each channel: the row below sends up, the row above sends down
+    for {set r 0} {$r < $nrows} {incr r} {
+        set up($r) {}
+        set down($r) {}
+        foreach entry $placed($r) {
+            lassign [lindex $entry 0] kind cell a b c
+            switch $kind {
+                mos {set ups [list $a $b]; set downs [list $c]}
+                res {set ups [list $a]; set downs [list $b]}
+                tap {set ups {}; set downs [list $b]}
+            }
+            foreach n $ups {if {$n ni $up($r)} {lappend up($r) $n}}
+            foreach n $downs {if {$n ni $down($r)} {lappend down($r) $n}}
+        }
+    }
+    set y $y0
+    for {set c 0} {$c <= $nrows} {incr c} {
+        set nets {}
+        foreach n $order {
+            if {$c > 0 && $n in $up([expr {$c - 1}])} {lappend nets lower $n}
+        }
+        foreach n $order {
+            if {$c < $nrows && $n in $down($c)} {lappend nets upper $n}
+        }
+        set ty [expr {$y + 0.6}]
+        set last lower
+        foreach {half n} $nets {
+            if {$half ne $last} {set ty [expr {$ty + 0.3}]}
+            set last $half
+            set track($c,$half,$n) $ty
+            set ty [expr {$ty + $track_pitch}]
+        }
+        set y [expr {$ty + 0.4}]
+        if {$c < $nrows} {
+            set rowtop($c) [expr {$y + $height($c)}]
+            set y $rowtop($c)
+        }
+    }
+    set block_top $y
+
+    # spines
+    set sx [expr {$right + 0.5}]
+    set spined {}
+    foreach n $order {if {$n ni $local} {lappend spined $n}}
+    foreach n $spined {
+        set spine($n) $sx
+        set sx [expr {$sx + $spine_pitch}]
+    }
+    set spine(right) $sx
+
+    # place the devices and draw their stubs
+    for {set r 0} {$r < $nrows} {incr r} {
+        set ytop $rowtop($r)
+        set c_up [expr {$r + 1}]
+        set wells {}
+        foreach entry $placed($r) {
+            lassign $entry item x yo
+            lassign $item kind cell a b c
+            set y [expr {$ytop + $yo}]
+            switch $kind {
+                tap {
+                    tap $cell $x [expr {$ytop - 3.0}] [expr {$x + 0.8}] $ytop
+                    square via1 [expr {$x + 0.4}] [expr {$ytop - 2.6}] 0.3
+                    lappend stubs($r) [list $b [expr {$x + 0.4}] [expr {$ytop - 2.6}] $r upper]
+                    lappend wells $x [expr {$x + 0.8}]
+                }
+                res {
+                    place $cell [lindex $item 5] $x $y
+                    lassign $term($cell,R1) rx ry
+                    lappend stubs($r) [list $a [expr {$x + $rx}] [expr {$y + $ry}] $c_up lower]
+                    lassign $term($cell,R2) rx ry
+                    lappend stubs($r) [list $b [expr {$x + $rx}] [expr {$y + $ry}] $r upper]
+                }
+                mos {
+                    place $cell [lindex $item 5] $x $y
+                    lassign [columns $cell $x $y] xs ybot ytopc
+                    foreach xd [every_other $xs 0] {
+                        lappend stubs($r) [list $a $xd [expr {$ytopc - 0.1}] $c_up lower]
+                    }
+                    foreach xsrc [every_other $xs 1] {
+                        lappend stubs($r) [list $c $xsrc [expr {$ybot + 0.1}] $r upper]
+                    }
+                    set gy [expr {$y + [lindex $term($cell,G) 1]}]
+                    set xv [expr {[lindex $xs end] + 0.6}]
+                    rect metal1 [expr {$x + [lindex $term($cell,G) 0]}] [expr {$gy - 0.105}] [expr {$xv + 0.25}] [expr {$gy + 0.105}]
+                    square metal1 $xv $gy 0.5
+                    square via1 $xv $gy 0.3
+                    rect metal2 [expr {$xv - 0.15}] [expr {$gy - 0.25}] [expr {$xv + 0.15}] [expr {$gy + 0.25}]
+                    lappend stubs($r) [list $b $xv $gy $c_up lower]
+                    if {[string match *pmos* $cell]} {
+                        lappend wells [expr {$x + [lindex $extent($cell) 0]}] [expr {$xv + 0.3}]
+                    }
+                }
+            }
+        }
+        if {[lindex [lindex $rows $r] 0 1] eq "ntap"} {
+            rect nwell [expr {[tcl::mathfunc::min {*}$wells] - 0.4}] [expr {$ytop - $height($r) - 0.4}] \
+                [expr {[tcl::mathfunc::max {*}$wells] + 0.4}] [expr {$ytop + 0.3}]
+        }
+        foreach stub $stubs($r) {
+            lassign $stub n x ys ch half
+            set ty $track($ch,$half,$n)
+            set ye [expr {$ty > $ys ? $ty + 0.25 : $ty - 0.25}]
+            rect metal2 [expr {$x - 0.15}] $ys [expr {$x + 0.15}] $ye
+            square via2 $x $ty 0.3
+            lappend reach($ch,$half,$n) $x
+        }
+    }
+
+    # tracks and spines
+    foreach key [array names track] {
+        lassign [split $key ,] ch half n
+        set ty $track($key)
+        set xs [expr {[info exists reach($key)] ? $reach($key) : {}}]
+        if {$n in $local} {
+            set lo [tcl::mathfunc::min {*}$xs]
+            set hi [tcl::mathfunc::max {*}$xs]
+            wire 3 0.4 [expr {$lo - 0.25}] $ty [expr {$hi + 0.25}] $ty
+            set ::track_span($key) [list $lo $hi]
+            continue
+        }
+        lappend xs $spine($n)
+        wire 3 0.4 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] $ty [expr {$spine($n) + 0.25}] $ty
+        square via3 $spine($n) $ty 0.3
+        lappend ends($n) $ty
+    }
+    foreach n $spined {
+        set lo [tcl::mathfunc::min {*}$ends($n)]
+        set hi [tcl::mathfunc::max {*}$ends($n)]
+        set spine($n,lo) $lo
+        set spine($n,hi) $hi
+        wire 4 0.4 $spine($n) [expr {$lo - 0.25}] $spine($n) [expr {$hi + 0.25}]
+    }
+    array set ::tracks [array get track]
+    return $block_top
+}
+
+# extend a spine to y and land it on metal level `to` there
+proc spine_to {n y to} {
+    global spine
+    set x $spine($n)
+    wire 4 0.4 $x [expr {min($y, $spine($n,lo)) - 0.25}] $x [expr {max($y, $spine($n,hi)) + 0.25}]
+    if {$to == 3} {stack $x $y 3 4} elseif {$to > 4} {stack $x $y 4 $to}
+}
+
+# cap_cmim with its plates' centre: top plate on TopMetal1, bottom plate on Metal5
+proc cap {key name x y} {
+    global size
+    lassign $size($key) w l
+    set cell [device cap_cmim w $w l $l]
+    place $cell $name $x $y
+    return $cell
+}
+
+units microns
+snap internal
+drc off
+cellname create measure
+
+# ------------------------------------------------------------------
+# gain_cell: M2 sits on M1 one finger pitch to the right, so the drain
+# columns of M1 meet source columns of M2 straight above them. Lane, C1
+# and column pitch follow the device widths.
+#
+# In both devices the drain metal2 covers only the upper half of each
+# column and the source metal2 the lower half, and the drain strap of M2
+# runs along its top. Drain and source metal2 then never run side by
+# side, which halves the D to S2 coupling of the 6 um fingers.
+
+cellname create gain_cell
+lassign $size(gain.M1) w1 l1 nf1
+lassign $size(gain.M2) w2 l2 nf2
+set wf1 [expr {double($w1) / $nf1}]
+set wf2 [expr {double($w2) / $nf2}]
+set m1 [device sg13_lv_nmos w [ongrid $wf1] l $l1 nf $nf1 m 1 conn_gates 1 topc 0 botc 1 guard 0 viadrn -50 viasrc +50]
+set m2 [device sg13_lv_nmos w [ongrid $wf2] l $l2 nf $nf2 m 1 conn_gates 1 topc 1 botc 0 guard 0 viadrn -50 viasrc +50]
+load gain_cell
+set step [expr {[lindex $term($m1,S1) 0] - [lindex $term($m1,D0) 0]}]
+set half1 [lindex $extent($m1) 2]
+set half2 [lindex $extent($m2) 2]
+set xl 3.0
+set xc [expr {$xl + max($half1, $half2 - $step)}]
+set xr [expr {$xc + max($half1, $half2 + $step)}]
+set y1 3.0
+
+# The generator's poly endcaps reach 0.275 um past the diffusion, so the two
+# devices sit 0.8 um apart to keep Gat.b between the facing gates.
+set y2 [expr {$y1 + $wf1 / 2.0 + 0.8 + $wf2 / 2.0}]
+set lane_d [expr {$xr + 2.5}]
+set vcas_x [expr {$lane_d - 0.5}]
+set vcas_y [expr {$y2 + 4.2}]
+lassign $size(gain.C1) cw cl
+set c1_left [expr {$lane_d + 4.0}]
+
+# TopMetal1 needs 1.64 um (TM1.b), and a MIM's top plate ends 0.8 um inside
+# its metal5 plate, so the pitch keeps C1 clear of the next gate lane.
+set pitch [expr {$c1_left + $cw + 1.2 - 0.8 + 1.64 + 1.2 - $lane_g + 0.2}]
+place $m1 M1 $xc $y1
+place $m2 M2 [expr {$xc + $step}] $y2
+lassign [columns $m1 $xc $y1] cols1 bot1 top1
+lassign [columns $m2 [expr {$xc + $step}] $y2] cols2 bot2 top2
+
+# S2: metal2 links where the columns line up, and straps over both
+# devices joined at the left end
+set drains1 [every_other $cols1 0]
+set sources2 [every_other $cols2 1]
+foreach x $drains1 {
+    if {[lsearch -real $sources2 $x] >= 0} {
+        rect metal2 [expr {$x - 0.1}] [expr {$top1 - 0.1}] [expr {$x + 0.1}] [expr {$bot2 + 0.1}]
+    }
+}
+set link [expr {$xl - 0.4}]
+set base2 [expr {$y2 - $wf2 / 2.0}]
+strap $drains1 [expr {$y1 + 0.2}] [expr {$y1 + 0.75}] [expr {$link - 0.3}]
+strap $sources2 [expr {$base2 + 0.2}] [expr {$base2 + 0.75}] [expr {$link - 0.3}]
+wire 3 0.6 $link [expr {$y1 + 0.2}] $link [expr {$base2 + 0.75}]
+
+# sources to VSS, drains to the D lane
+strap [every_other $cols1 1] [expr {$y1 - 0.8}] [expr {$y1 - 0.1}] {} [expr {$xr + 0.9}]
+rect metal3 [expr {$xr + 0.3}] 0.2 [expr {$xr + 0.9}] [expr {$y1 - 0.1}]
+set strap_top [expr {$y2 + $wf2 / 2.0 - 0.7}]
+strap [every_other $cols2 0] [expr {$strap_top - 1.5}] $strap_top {} $lane_d
+wire 3 0.6 $lane_d $y2 $lane_d $strap_top
+stack $lane_d $y2 3 7
+
+# VSS bus over a substrate tap
+rect metal3 0 0.2 $pitch 0.8
+tap ptap $xl 0.2 $xr 0.8
+for {set x [expr {$xl + 0.6}]} {$x < $xr} {set x [expr {$x + 2.0}]} {stack $x 0.5 1 3}
+
+# G: metal2 over the M1 gate pads, out to the lane
+set gy1 [expr {$y1 + [lindex $term($m1,G) 1]}]
+set gates1 [lmap x [lrange $cols1 0 end-1] {expr {$x + $step / 2.0}}]
+rect metal2 $lane_g [expr {$gy1 - 0.145}] [expr {[lindex $gates1 end] + 0.1}] [expr {$gy1 + 0.145}]
+stack $lane_g $gy1 2 7
+
+# VCAS: metal2 over the M2 gate pads, to the bus and to the top plate of C1
+set gy2 [expr {$y2 + [lindex $term($m2,G) 1]}]
+set gates2 [lmap x [lrange $cols2 0 end-1] {expr {$x + $step / 2.0}}]
+rect metal2 [expr {[lindex $gates2 0] - 0.1}] [expr {$gy2 - 0.145}] [expr {$vcas_x + 0.15}] [expr {$gy2 + 0.145}]
+wire 2 0.3 $vcas_x $gy2 $vcas_x $vcas_y
+rect metal3 0 [expr {$vcas_y - 0.3}] $pitch [expr {$vcas_y + 0.3}]
+stack $vcas_x $vcas_y 2 6
+set c1x [expr {$c1_left + $cw / 2.0 + 0.6}]
+set c1y [expr {0.5 + $cl / 2.0 + 0.6}]
+cap gain.C1 C1 $c1x $c1y
+wire 6 1.64 [expr {$vcas_x - 1.0}] $vcas_y [expr {$c1_left + 2.0}] $vcas_y
+foreach x [list [expr {$c1_left + 2.0}] [expr {$c1_left + $cw - 1.0}]] {stack $x 0.8 3 5}
+set gain_height [expr {$c1y + $cl / 2.0 + 0.6}]
+
+# ------------------------------------------------------------------
+# comp_cell: one row between two channels, the coupling and source
+# capacitors above it, the bias buses below it
+
+cellname create comp_cell
+lassign $size(comp.Mc) w l ng
+set dev(Mc) [mos sg13_lv_nmos $w $l $ng viadrn -50 viasrc +50]
+lassign $size(comp.Mt) w l ng
+set dev(Mt) [mos sg13_lv_nmos $w $l $ng]
+foreach {key kind} {Rd rppd Rs rppd Rg rhigh} {
+    lassign $size(comp.$key) w l
+    set dev($key) [device $kind w $w l $l bar 0 guard 0]
+}
+load comp_cell
+set row [list \
+    [list tap ptap - VSS] \
+    [list mos $dev(Mc) drain gate source - Mc] \
+    [list res $dev(Rd) drain VDD - - Rd] \
+    [list res $dev(Rg) gate VBC - - Rg] \
+    [list res $dev(Rs) tail source - - Rs] \
+    [list tap ptap - VSS] \
+    [list mos $dev(Mt) tail VBN VSS - Mt]]
+set bus_y {VSS 0.5 VDD 1.5 VBC 2.5 VBN 3.5}
+
+# Mc sits at the left under its coupling capacitors, and drain, gate,
+# source and tail are local nets, so that the signal nodes carry short
+# tracks and no spine.
+set locals {drain gate source tail}
+set top [block [list $row] 0.0 4.2 {VSS source VDD VBC drain gate tail VBN} 1.0 $locals]
+foreach {n y} $bus_y {
+    rect metal3 0 [expr {$y - 0.3}] $pitch [expr {$y + 0.3}]
+    spine_to $n $y 3
+}
+
+# capacitors: Cc2 joins drain to INJ, Cc1 SENSE to gate, Cs source to VSS
+lassign $size(comp.Cc1) cw cl
+set capy [expr {$top + 1.5 + $cl / 2.0 + 0.6}]
+set cap_x(Cc2) [expr {$lane_g + 1.0 + 1.64 + 0.2 + $cw / 2.0}]
+set cap_x(Cc1) [expr {$lane_d - 1.0 - 1.64 - 0.2 - $cw / 2.0}]
+set cap_x(Cs) [expr {$lane_d + 4.5}]
+foreach {key ch half n} {Cc2 1 lower drain Cc1 1 lower gate Cs 0 upper source} {
+    cap comp.$key $key $cap_x($key) $capy
+    set ty $tracks($ch,$half,$n)
+    set x [tcl::mathfunc::max {*}$track_span($ch,$half,$n)]
+    wire 3 0.4 $cap_x($key) $ty $x $ty
+    stack $cap_x($key) $ty 3 6
+    wire 6 1.64 $cap_x($key) $ty $cap_x($key) $capy
+    set cap_y($key) $ty
+}
+set plate [expr {$cw / 2.0 + 0.6}]
+wire 5 2.0 $lane_g $capy [expr {$cap_x(Cc2) - $plate}] $capy
+stack $lane_g $capy 5 7
+wire 5 2.0 [expr {$cap_x(Cc1) + $plate}] $capy $lane_d $capy
+stack $lane_d $capy 5 7
+
+# Cs drops to the VSS bus on metal5, clear of its own source stack
+set x [expr {$cap_x(Cs) + 2.0}]
+wire 5 1.0 $x $capy $x 0.5
+stack $x 0.5 3 5
+set comp_height [expr {$capy + $plate}]
+
+# ------------------------------------------------------------------
+# MBN, the diode that each Mt mirrors, fills the empty compensation slot
+# of column 1, on the Mt row and the same buses
+
+cellname create tail_diode
+lassign $size(bias.MBN) w l ng
+set dev(MBN) [mos sg13_lv_nmos $w $l $ng]
+load tail_diode
+set row [list [list tap ptap - VSS] [list mos $dev(MBN) VBN VBN VSS - MBN]]
+block [list $row] 0.0 4.2 {VBN VSS}
+foreach {n y} $bus_y {
+    if {$n in {VBN VSS}} {spine_to $n $y 3}
+}
+
+# ------------------------------------------------------------------
+# bias_gen: matched groups interdigitated in their own rows with dummies
+# at both ends, taps at the ends and between the segments of long rows
+
+cellname create bias_gen
+
+# a unit of a matched group: `fingers` of the device's own finger width
+proc unit {key kind {fingers 1}} {
+    global size
+    lassign $size(bias.$key) w l ng
+    return [mos $kind [expr {double($w) / $ng * $fingers}] $l $fingers]
+}
+proc group {pattern units rail tap} {
+    set row [list [list tap $tap - $rail] [list mos [lindex [dict get $units D] 0] $rail $rail $rail - dummyL]]
+    set k 0
+    foreach u $pattern {
+        if {$u eq "|"} {lappend row [list tap $tap - $rail]; continue}
+        lassign [dict get $units $u] cell d g s
+        lappend row [list mos $cell $d $g $s - ${u}_[incr k]]
+    }
+    lappend row [list mos [lindex [dict get $units D] 0] $rail $rail $rail - dummyR] [list tap $tap - $rail]
+    return $row
+}
+set mirror_n [group {A T R A T T A R A | T | A R A T T A R T A} [dict create \
+    A [list [unit MN0 sg13_lv_nmos] IREF IREF VSS] R [list [unit MNR sg13_lv_nmos] PR IREF VSS] \
+    T [list [unit MNT sg13_lv_nmos] PT IREF VSS] D [list [unit MN0 sg13_lv_nmos]]] VSS ptap]
+
+# MPR and MPGT in units of three fingers, two rows of 3 + 12 units
+set pr_units [dict create \
+    R [list [unit MPR sg13_lv_pmos 3] PR PR VDD] G [list [unit MPGT sg13_lv_pmos 3] Y PR VDD] \
+    D [list [unit MPR sg13_lv_pmos]]]
+set mirror_pr_a [group {G G R G G | G G R G G | G G R G G} $pr_units VDD ntap]
+set mirror_pr_b [group {G G R G G | G G R G G | G G R G G} $pr_units VDD ntap]
+
+# the trim mirror in two rows, legs 0 and 2 swapped in the second
+set trim_units [dict create \
+    T [list [unit MPT sg13_lv_pmos] PT PT PTS] 0 [list [unit ML sg13_lv_pmos] VBN PT LS0] \
+    1 [list [unit ML sg13_lv_pmos] VBN PT LS1] 2 [list [unit ML sg13_lv_pmos] VBN PT LS2] \
+    D [list [unit MPT sg13_lv_pmos]]]
+set trim_a [group {T 0 1 T 2 | T 0 1 T 2 | 2 T 1 0 T | 2 T 1 0 T} $trim_units VDD ntap]
+set trim_b [group {T 2 1 T 0 | T 2 1 T 0 | 0 T 1 2 T | 0 T 1 2 T} $trim_units VDD ntap]
+
+proc single {key kind} {
+    global size
+    lassign $size(bias.$key) w l ng
+    return [mos $kind $w $l $ng]
+}
+proc resistor {key kind} {
+    global size
+    lassign $size(bias.$key) w l
+    return [device $kind w $w l $l bar 0 guard 0]
+}
+set misc_n [list [list tap ptap - VSS] \
+    [list mos [single MIN sg13_lv_nmos] EN0B EN0 VSS - MIN0] \
+    [list mos [single MIN sg13_lv_nmos] EN1B EN1 VSS - MIN1] \
+    [list mos [single MIN sg13_lv_nmos] EN2B EN2 VSS - MIN2] \
+    [list mos [single MR2 sg13_lv_nmos] Y VCAS X - MR2] \
+    [list mos [single MR1 sg13_lv_nmos] X Y VSS - MR1] \
+    [list tap ptap - VSS] \
+    [list mos [single MOFF sg13_lv_nmos] VBN OFF VSS - MOFF] \
+    [list tap ptap - VSS]]
+set misc_p [list [list tap ntap - VDD] \
+    [list mos [single MPTS sg13_lv_pmos] PTS VSS VDD - MPTS] \
+    [list mos [single MS sg13_lv_pmos] LS0 EN0B VDD - MS0] \
+    [list mos [single MS sg13_lv_pmos] LS1 EN1B VDD - MS1] \
+    [list mos [single MS sg13_lv_pmos] LS2 EN2B VDD - MS2] \
+    [list mos [single MIP sg13_lv_pmos] EN0B EN0 VDD - MIP0] \
+    [list mos [single MIP sg13_lv_pmos] EN1B EN1 VDD - MIP1] \
+    [list mos [single MIP sg13_lv_pmos] EN2B EN2 VDD - MIP2] \
+    [list tap ntap - VDD]]
+set resistors [list \
+    [list res [resistor RCAS rppd] VDD VCAS - - RCAS] \
+    [list res [resistor RGT rhigh] Y VGT - - RGT] \
+    [list res [resistor RBC rppd] VDD VBC - - RBC]]
+
+load bias_gen
+set bias_nets {IREF PR PT PTS LS0 LS1 LS2 Y X EN0 EN1 EN2 EN0B EN1B EN2B OFF VGT VCAS VBC VBN VDD VSS}
+set rows [list $mirror_n $misc_n $resistors $misc_p $mirror_pr_a $mirror_pr_b $trim_a $trim_b]
+set top [block $rows 0.0 0.0 $bias_nets]
+array set bias_spine [array get spine]
+
+# VBC and VBN decoupling stacked over the spines; the VBN spine passes
+# under CBC on metal4 to reach CBN
+lassign $size(bias.CBC) cw cl
+set plate [expr {$cw / 2.0 + 0.6}]
+set capx [expr {$spine(VSS) - $plate + 0.3}]
+set cby [expr {$top + 4.0 + $plate}]
+set cny [expr {$cby + 2.0 * $plate + 5.0}]
+cap bias.CBC CBC $capx $cby
+cap bias.CBN CBN $capx $cny
+foreach {n y cy} [list VBC [expr {$top + 1.5}] $cby VBN [expr {$cby + $plate + 2.5}] $cny] {
+    spine_to $n $y 6
+    wire 6 1.64 $spine($n) $y $spine($n) $cy
+}
+stack $spine(VSS) $cby 4 5
+spine_to VSS $cny 5
+set bias_width $spine(right)
+
+# ------------------------------------------------------------------
+# da_core: five columns of gain cell and compensation cell, with the gate
+# line taps along the bottom and the drain line taps along the top
+
+cellname create da_core
+load da_core
+set comp_y [expr {$gain_height + 2.3}]
+set y_top [expr {$comp_y + $comp_height + 3.0}]
+set inj_y [expr {$comp_y + $capy}]
+set padg_cell [device cap_cmim w [lindex $size(pad.G1) 0] l [lindex $size(pad.G1) 1]]
+
+for {set k 1} {$k <= 5} {incr k} {
+    set x [expr {($k - 1) * $pitch}]
+    place gain_cell gain$k $x 0
+    if {$k > 1} {place comp_cell comp$k $x $comp_y}
+    wire 7 2.4 [expr {$x + $lane_g}] -3.5 [expr {$x + $lane_g}] $gy1
+    wire 7 2.4 [expr {$x + $lane_d}] $y2 [expr {$x + $lane_d}] $y_top
+    square metal7 [expr {$x + $lane_g}] -3.5 4.0
+    square metal7 [expr {$x + $lane_d}] $y_top 4.0
+    pin G$k 7 [expr {$x + $lane_g}] -3.5
+    pin D$k 7 [expr {$x + $lane_d}] $y_top
+}
+
+# gate lanes on up to the INJ stacks (XpadG1 in column 1)
+for {set k 1} {$k <= 5} {incr k} {
+    set x [expr {($k - 1) * $pitch + $lane_g}]
+    wire 7 2.4 $x $gy1 $x $inj_y
+}
+
+# column 1 has no compensation cell: its buses, the G1 padding and MBN in its place
+foreach {n y} $bus_y {
+    rect metal3 0 [expr {$comp_y + $y - 0.3}] $pitch [expr {$comp_y + $y + 0.3}]
+}
+set gx 6.5
+place $padg_cell XpadG1 $gx $inj_y
+place tail_diode tail1 [expr {$gx + 2.0}] $comp_y
+wire 6 1.64 $lane_g $inj_y $gx $inj_y
+stack $lane_g $inj_y 6 7
+wire 5 1.0 $gx $inj_y $gx [expr {$comp_y + 0.5}]
+stack $gx [expr {$comp_y + 0.5}] 3 5
+
+# bias generator left of the row, its spines hopping over on metal5 to the buses
+set bx [expr {-$bias_width - 3.0}]
+set by -6.0
+place bias_gen bias $bx $by
+set hops [list VSS 0.5 VCAS $vcas_y]
+foreach {n y} $bus_y {lappend hops $n [expr {$comp_y + $y}]}
+load bias_gen
+array set spine [array get bias_spine]
+foreach {n y} $hops {
+    set ly [expr {$y - $by}]
+    spine_to $n $ly 5
+    wire 5 0.5 $spine($n) $ly [expr {-1.5 - $bx}] $ly
+}
+load da_core
+foreach {n y} $hops {
+    stack -1.5 $y 3 5
+    rect metal3 -1.5 [expr {$y - 0.3}] 0 [expr {$y + 0.3}]
+}
+
+# port and probe labels; the compensation drains are labelled with their
+# schematic names, so that benches still find them when the extraction does
+# not match
+for {set k 2} {$k <= 5} {incr k} {
+    set x [expr {($k - 1) * $pitch + $cap_x(Cc2)}]
+    pin xcomp${k}_drain 4 $x [expr {$comp_y + $cap_y(Cc2)}]
+}
+foreach n {IREF EN0 EN1 EN2 OFF VGT} {
+    pin $n 4 [expr {$bx + $bias_spine($n)}] [expr {$by + $bias_spine($n,lo)}]
+}
+set xr [expr {5 * $pitch - 1.0}]
+pin VSS 3 $xr 0.5
+pin VCAS 3 $xr $vcas_y
+foreach {n y} $bus_y {
+    if {$n ne "VSS"} {pin $n 3 $xr [expr {$comp_y + $y}]}
+}
+
+if {[info exists env(DA_CORE_GDS)]} {set out $env(DA_CORE_GDS)} else {set out build/layout/da_core.gds}
+select top cell
+gds write $out
+quit -noprompt

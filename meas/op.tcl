@@ -1,0 +1,115 @@
+# Saturation margin from the operating-point tables of the op bench
+#   tclsh meas/op.tcl [FOLDER]   reads FOLDER/run.log; VDD from SIGNOFF_VDD
+
+namespace eval op {
+    # a device is judged when it sits in the core, carries bias current and
+    # is not a switch driven to the rail
+    variable prefix n.xdut.xcore.
+    variable least_current 1e-6
+    variable switch_share 0.95
+    variable codes {01 10 11}
+}
+
+# list of {code name vds vdss vgs ids}, one a device, from ngspice's show tables
+proc op::devices {text} {
+    set code ""
+    set kind ""
+    set found {}
+    set lines [split $text \n]
+    set count [llength $lines]
+    for {set i 0} {$i < $count} {incr i} {
+        set line [string trim [lindex $lines $i]]
+        if {[regexp {^trim code (\d\d)$} $line -> code]} {
+            continue
+        }
+        # resistors share the OSDI 'n' prefix; only the MOS tables are read
+        if {[regexp {^(\S+): A simulator independent device} $line -> kind]} {
+            continue
+        }
+        if {![string match "device *" $line] || $kind ne "PSP103VA"} {
+            continue
+        }
+        if {$code eq ""} {
+            error "op: device table before any trim code, line [expr {$i + 1}]"
+        }
+        set names [lrange $line 1 end]
+        set models [lrange [string trim [lindex $lines $i+1]] 1 end]
+        foreach field {vds vdss vgs ids} offset {2 3 4 5} {
+            set row [string trim [lindex $lines $i+$offset]]
+            if {[lindex $row 0] ne $field || [llength $row] != [llength $names] + 1} {
+                error "op: line [expr {$i + $offset + 1}] should hold $field for [llength $names] devices: $row"
+            }
+            set values($field) [lrange $row 1 end]
+            foreach value $values($field) {
+                if {![string is double -strict $value]} {
+                    error "op: '$value' on line [expr {$i + $offset + 1}] is no number"
+                }
+            }
+        }
+        foreach name $names model $models vds $values(vds) vdss $values(vdss) vgs $values(vgs) ids $values(ids) {
+            lappend found [list $code $name $model $vds $vdss $vgs $ids]
+        }
+        incr i 5
+    }
+    return $found
+}
+
+# least margin over the judged devices: {margin_v code model}
+proc op::worst {devices vdd} {
+    variable prefix
+    variable least_current
+    variable switch_share
+    variable codes
+    set worst {}
+    set seen {}
+    foreach device $devices {
+        lassign $device code name model vds vdss vgs ids
+        if {$code ni $seen} {
+            lappend seen $code
+        }
+        if {![string match $prefix* $name]} {
+            continue
+        }
+        if {abs($ids) <= $least_current || abs($vgs) >= $switch_share * $vdd} {
+            continue
+        }
+        set margin [expr {$vds - $vdss}]
+        if {$worst eq "" || $margin < [lindex $worst 0]} {
+            set worst [list $margin $code $model]
+        }
+    }
+    foreach code $codes {
+        if {$code ni $seen} {
+            error "op: no device table for trim code $code"
+        }
+    }
+    if {$worst eq ""} {
+        error "op: no biased device of the core in the tables"
+    }
+    return $worst
+}
+
+proc op::main {folder vdd} {
+    set path [file join $folder run.log]
+    if {![file exists $path]} {
+        error "op: no $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    lassign [worst [devices $text] $vdd] margin code model
+    puts "worst device: $model at trim code $code"
+    puts [format "sat_margin_mv = %.2f" [expr {1000.0 * $margin}]]
+}
+
+if {[info script] eq $::argv0} {
+    set folder [expr {[llength $argv] ? [lindex $argv 0] : [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : ""}]}]
+    if {$folder eq "" || ![info exists env(SIGNOFF_VDD)]} {
+        puts stderr "op: no run folder or no SIGNOFF_VDD"
+        exit 1
+    }
+    if {[catch {op::main $folder $env(SIGNOFF_VDD)} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -1,11 +1,12 @@
 comp_cell block bench
 
-* trim unit Iu: codes 01, 10 and 11 run 1, 2 and 3 Iu in the tail
-* Iu is IREF through the bias generator's mirrors, MNT/MN0, ML/MPT and Mt/MBN.
-* Each leg feeds the MBN diode, a quarter of Mt, with Iu/4.
+* trim unit Iu: codes 01, 10 and 11 run 1, 2 and 2.5 Iu in the tail
+* Iu is IREF through the bias generator's mirrors, MNT/MN0, ML/MPT and Mt/MBN,
+* and the third leg is half a unit. The MBN diode, a seventh of Mt, takes Iu/7
+* from each full leg.
 * VBC sits at VDD, since at slow_cold anything under 1.05 V starves Mt at code 11.
 .param iref=100u
-.param iu={iref * 14/16 * 32/64 * 32/8} vbc={vdd}
+.param iu={iref * 14/16 * 32/64 * 35/5} vbc={vdd}
 
 * trim legs and mirror diodes, on their own supply so each Vdd_NN reads Ic alone
 Vdd_bias vdd_bias 0 {vdd}
@@ -21,9 +22,9 @@ Xc00 sense_00 inj_00 vbc_00 0 vdd_00 0 comp_cell
 * code 01
 Vdd_01 vdd_01 0 {vdd}
 Vbc_01 vbc_01 0 {vbc}
-Ibn_01 vdd_bias vbn_01 {1*iu/4}
+Ibn_01 vdd_bias vbn_01 {1*iu/7}
 Rbn_01 vdd_bias vbn_01 1meg
-Xdiode_01 vbn_01 vbn_01 0 0 sg13_lv_nmos w=8u l=0.5u ng=4 m=1
+Xdiode_01 vbn_01 vbn_01 0 0 sg13_lv_nmos w=5u l=0.5u ng=2 m=1
 Vsense_01 sense_src_01 0 dc {vdd-0.07} ac 1
 Rsense_01 sense_src_01 sense_01 25
 Vinj_01 inj_01 0 dc 0.6 ac 0
@@ -32,9 +33,9 @@ Xc01 sense_01 inj_01 vbc_01 vbn_01 vdd_01 0 comp_cell
 * code 10
 Vdd_10 vdd_10 0 {vdd}
 Vbc_10 vbc_10 0 {vbc}
-Ibn_10 vdd_bias vbn_10 {2*iu/4}
+Ibn_10 vdd_bias vbn_10 {2*iu/7}
 Rbn_10 vdd_bias vbn_10 1meg
-Xdiode_10 vbn_10 vbn_10 0 0 sg13_lv_nmos w=8u l=0.5u ng=4 m=1
+Xdiode_10 vbn_10 vbn_10 0 0 sg13_lv_nmos w=5u l=0.5u ng=2 m=1
 Vsense_10 sense_src_10 0 dc {vdd-0.07} ac 1
 Rsense_10 sense_src_10 sense_10 25
 Vinj_10 inj_10 0 dc 0.6 ac 0
@@ -43,9 +44,9 @@ Xc10 sense_10 inj_10 vbc_10 vbn_10 vdd_10 0 comp_cell
 * code 11
 Vdd_11 vdd_11 0 {vdd}
 Vbc_11 vbc_11 0 {vbc}
-Ibn_11 vdd_bias vbn_11 {3*iu/4}
+Ibn_11 vdd_bias vbn_11 {2.5*iu/7}
 Rbn_11 vdd_bias vbn_11 1meg
-Xdiode_11 vbn_11 vbn_11 0 0 sg13_lv_nmos w=8u l=0.5u ng=4 m=1
+Xdiode_11 vbn_11 vbn_11 0 0 sg13_lv_nmos w=5u l=0.5u ng=2 m=1
 Vsense_11 sense_src_11 0 dc {vdd-0.07} ac 1
 Rsense_11 sense_src_11 sense_11 25
 Vinj_11 inj_11 0 dc 0.6 ac 0

@@ -197,3 +197,62 @@ A circuit fault inside the drawn core is not simulated
   extraction and not its netlist is simulated once it is drawn. The planted
   circuit fault is therefore in the top netlist: the input DC block drawn with
   40 um plates (7 pF) gives S11 of -6.9 dB at tt.
+
+Drawn core
+----------
+
+The comp cells' wiring took the bandwidth gain
+  The first drawing at the new sizes put 22 fF on each compensation cell's
+  drain and 16 fF on its gate, and the extracted bandwidth gain at tt fell
+  from 18.7 % (schematic) to 9.1 %. Removing those wiring capacitors from the
+  extracted deck brought it back to about 19.5 %. The cell was redrawn so
+  that drain, gate, source and tail each stay in one channel, which cut the
+  drain to 7.7 fF and the gate to 6.5 fF, and the gain at tt to 16.6 %
+  (``signoff sim signoff/ridgeline.toml sparam`` on the extraction).
+
+The bandwidth gain at slow_cold on the extraction
+  The redrawn core still gave 12.4 % at slow_cold (14.7 % on the schematic).
+  The attempts, all on the extraction:
+
+  1. A trim unit 14 % larger (MBN 7 um): 13.3 %. Cs at 2.5 and 3.5 um: 12.3
+     and 12.9 %. The drain line at 330 pH: 12.7 %.
+  2. Mc narrowed to 10 um and 8 um with the unit at 233 uA: 14.4 %, because a
+     smaller Cgs lets Cc1 pass more of the sense swing. With the unit at
+     280 uA and Mc at 8 um: 15.3 %, but Mt fell 84 mV into triode at code 11
+     at slow_hot.
+  3. Mc at 10 um, Mt at 35 um over a 5 um MBN (Iu = 306 uA), the third trim
+     leg halved so that code 11 runs 2.5 units, and Rd at 600 ohm: 16.6 %.
+
+  The third is built. The half leg costs nothing, because the in-band Gm no
+  longer grows past code 10 (design review R23), and Rd at 600 ohm keeps Mc
+  out of triode at code 11 (at 790 ohm it had 27 mV less than its vdss at
+  tt).
+
+Drain taps heavier than the line
+  Each drain tap carries about 40 fF of wiring, 28 fF of it to S2 along M2's
+  6 um fingers, so the tap is near 150 fF against the 120 fF of the line.
+  Cutting M2's metal2 columns to half their length took the coupling from 53
+  to 28 fF. The drain line sections went from 300 to 330 pH, which raised the
+  extracted bandwidth at tt from 19.3 to 20.0 GHz and S22 from -18.2 to
+  -20.4 dB.
+
+Layout rule and LVS failures
+  Magic's device generators put poly endcaps 0.275 um past the diffusion, so
+  M1 and M2 sit 0.8 um apart (Gat.b). TopMetal1 lanes had to clear the MIM top
+  plates (TM1.b). Metal2 stubs from the rows above and below met in a channel
+  until each channel was split (M2.b). The long trim row and the widened
+  compensation row needed more substrate and well taps (LU.a, LU.b). LVS saw
+  S2 as one net a finger until straps joined them, and saw no resistors until
+  EXTBlock was added to the GDS. After a reorder of the compensation cell's
+  spines, the Cs via stack fell on the VBC spine and shorted VBC to the source
+  in all four cells, which LVS caught.
+
+The start-up bench on the extraction
+  The start-up bench reads the tails through each cell's drain
+  (v(xdut.xcore.xcomp2.drain)). On the extraction signoff rewrites a probe
+  only when its path starts at the drawn cell's own instance, and da_core
+  sits inside ridgeline_da, so ngspice finds no such vector. The same deck
+  with the probes renamed by hand gave 5756 ns at tt against 5754 ns on the
+  schematic. The row stays in signoff/pending with a 'tool:' reason, and an
+  own row on the bias_gen bench (startup_block), which loads the generator
+  with the amplifier's real cells, stands in.

@@ -6,9 +6,9 @@ array set size {
     gain.M2    {168 0.13 28}
     gain.C1    {22 22}
 
-    comp.Mc    {14 0.13 14}
-    comp.Mt    {32 0.5 16}
-    comp.Rd    {1 2.8}
+    comp.Mc    {10 0.13 10}
+    comp.Mt    {35 0.5 14}
+    comp.Rd    {1 2.1}
     comp.Rs    {6 0.5}
     comp.Rg    {1 1.3}
     comp.Cc1   {5 5}
@@ -30,7 +30,7 @@ array set size {
     bias.MIN   {0.5 0.13 1}
     bias.MR2   {6 0.13 1}
     bias.MR1   {2 0.13 1}
-    bias.MBN   {8 0.5 4}
+    bias.MBN   {5 0.5 2}
     bias.MOFF  {2 0.13 1}
     bias.RCAS  {1 7.4}
     bias.RGT   {0.5 3.27}
@@ -583,8 +583,8 @@ set trim_units [dict create \
     T [list [unit MPT sg13_lv_pmos] PT PT PTS] 0 [list [unit ML sg13_lv_pmos] VBN PT LS0] \
     1 [list [unit ML sg13_lv_pmos] VBN PT LS1] 2 [list [unit ML sg13_lv_pmos] VBN PT LS2] \
     D [list [unit MPT sg13_lv_pmos]]]
-set trim_a [group {T 0 1 T 2 | T 0 1 T 2 | 2 T 1 0 T | 2 T 1 0 T} $trim_units VDD ntap]
-set trim_b [group {T 2 1 T 0 | T 2 1 T 0 | 0 T 1 2 T | 0 T 1 2 T} $trim_units VDD ntap]
+set trim_a [group {T 0 1 T 2 | T 0 1 T | T 1 0 T 2 | T 1 0 T} $trim_units VDD ntap]
+set trim_b [group {T 2 1 T 0 | T 1 T 0 | 0 T 1 2 T | 0 T 1 T} $trim_units VDD ntap]
 
 proc single {key kind} {
     global size

@@ -36,12 +36,12 @@ XCvgt7 VGT VSS cap_cmim w=70e-6 l=70e-6 m=1
 XCvgt8 VGT VSS cap_cmim w=70e-6 l=70e-6 m=1
 
 * drain line
-XendDin D1 DT VSS mderived_end lline=300p
-XLd12 D1 D2 coil l=300p
-XLd23 D2 D3 coil l=300p
-XLd34 D3 D4 coil l=300p
-XLd45 D4 D5 coil l=300p
-XendDout D5 OUT VSS mderived_end lline=300p
+XendDin D1 DT VSS mderived_end lline=330p
+XLd12 D1 D2 coil l=330p
+XLd23 D2 D3 coil l=330p
+XLd34 D3 D4 coil l=330p
+XLd45 D4 D5 coil l=330p
+XendDout D5 OUT VSS mderived_end lline=330p
 XRdt DT VDD VSS rsil w=3e-6 l=20.2e-6 m=1 b=0
 
 * local undamped decoupling at the drain termination

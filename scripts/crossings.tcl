@@ -9,14 +9,21 @@ set runs build/crossings
 
 proc command_line {bench crossing} {
     global config runs
-    return [list signoff sim $config $bench --corner $crossing --samples 0 -j 2 --out $runs/$crossing/$bench]
+    return [list signoff sim $config $bench --corner $crossing --samples 0 -j 1 --out $runs/$crossing/$bench]
 }
 
 # dict: figures {name value ...}, failure TEXT, missed {row ...}, view TEXT, corner TEXT
 proc run {bench crossing} {
     global runs
     set result [dict create figures {} failure "" missed {} view "" corner ""]
-    catch {exec {*}[command_line $bench $crossing] 2>@1} text
+    set log [file join $runs $crossing $bench.log]
+    if {[file exists $log]} {
+        set handle [open $log]
+        set text [read $handle]
+        close $handle
+    } else {
+        set text "no log $log"
+    }
     puts $text
 
     foreach line [split $text \n] {
@@ -69,7 +76,19 @@ proc rst_table {header rows} {
     return [join $lines \n]
 }
 
-# runs
+# runs, six at a time, one ngspice thread each
+set jobs {}
+foreach bench $benches {
+    foreach crossing $crossings {
+        file mkdir [file join $runs $crossing]
+        lappend jobs "[join [command_line $bench $crossing]] > [file join $runs $crossing $bench.log] 2>&1"
+    }
+}
+set handle [open [file join $runs jobs] w]
+puts $handle [join $jobs \n]
+close $handle
+catch {exec xargs -P 6 -d \n -n 1 sh -c < [file join $runs jobs]}
+
 set results [dict create]
 set failures 0
 foreach bench $benches {
@@ -102,6 +121,11 @@ is listed where it is missed. Rows that the limits set at fewer corners\
 (bw_boost, power, the compensation cell's rows, the stretch rows) are judged\
 here too, as information. A run that gives no figures is written below its\
 table and fails the target, and a missed row does not." ""
+lappend text "The block benches (gain_cell, comp_cell, bias_gen) simulate the leaf\
+schematics. sparam and kick simulate the whole amplifier with da_core's\
+capacitance-only extraction, because the configuration names its layout,\
+and the trim decoder as kit standard-cell transistors. signoff's own line\
+below each table names only the cells that it simulated from SPICE." ""
 
 set corner_rows {}
 foreach crossing $crossings {

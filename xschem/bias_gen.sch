@@ -72,29 +72,31 @@ T {MS0 to MS2 are PMOS switches at the rail,
 11 mV at 44 uA, twice their first width
 with the legs. An NMOS switch next to VBN
 would get about 0.5 V of Vgs at slow_cold.} 1900 390 0 0 0.2 0.2 {}
-T {ML0 to ML2 are unit legs, half of MPT,
-44 uA each, and twice their first width
-with it. The 4:1 mirror into every Mt
-makes each leg Iu (175 uA) a cell.} 2000 850 0 0 0.2 0.2 {}
+T {ML0 and ML1 are unit legs, half of MPT,
+44 uA each. ML2 is half a leg (22 uA), so
+code 11 gives 2.5 units: the in-band Gm no
+longer grows past code 10, and a full third
+leg only took Mt's Vds. The 7:1 mirror into
+every Mt makes a unit leg Iu (306 uA) a cell.} 2000 850 0 0 0.2 0.2 {}
 T {87.5 uA into MPT, seven fingers of
-MN0. Each leg gets half and each Mt
-four times that, so Iu = 175 uA, and
-Re Gm at 20 GHz is 0.91 mS at code 10.} 1400 1330 0 0 0.2 0.2 {}
-T {VBN diode, a quarter of Mt, so each
-tail runs four times the leg current.
-At 8 um, with Mt at 32 um, the mirror
-runs at a low current density and Mt's
-vdss stays well under its Vds. A plain
-diode, because a cascode over it left
-saturation at code 01.} 3120 1040 0 0 0.2 0.2 {}
+MN0. A unit leg gets half and each Mt
+seven times that, so Iu = 306 uA, and
+Re Gm at 20 GHz is 0.94 mS at code 10.} 1400 1330 0 0 0.2 0.2 {}
+T {VBN diode, 5 um in the 2.5 um fingers
+of Mt, a seventh of it, so each tail runs
+seven times the leg current. The ratio
+sets the compensation current that closed
+the bandwidth gain at slow_cold on the
+extracted core. A plain diode, because a
+cascode over it left saturation at code 01.} 3120 1040 0 0 0.2 0.2 {}
 T {Holds VBN at VSS at code 00
 (OFF high). No leg current flows
 then, so it only discharges CBN
 and the Mt gates.} 3720 1100 0 0 0.2 0.2 {}
-T {0.60 pF beside the 0.40 pF of the
+T {0.60 pF beside the 0.46 pF of the
 four Mt gates. With the diode's 1/gm
-(1.1 kOhm at code 10) the corner is
-near 110 MHz.} 4280 1020 0 0 0.2 0.2 {}
+(1.4 kOhm at code 10) the corner is
+near 100 MHz.} 4280 1020 0 0 0.2 0.2 {}
 N 320 -60 320 0 {lab=VSS}
 N 320 -90 420 -90 {lab=VSS}
 N 420 -90 420 0 {lab=VSS}
@@ -313,14 +315,14 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 2280 590 0 0 {name=MS1 w=8u l=0.13u ng=4 m=1 mode
 C {sg13g2_pr/sg13_lv_pmos.sym} 2580 590 0 0 {name=MS2 w=8u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1980 710 0 0 {name=ML0 w=32u l=2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2280 710 0 0 {name=ML1 w=32u l=2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2580 710 0 0 {name=ML2 w=32u l=2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2580 710 0 0 {name=ML2 w=16u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 880 0 0 {name=MIP0 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1000 0 0 {name=MIN0 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 680 880 0 0 {name=MIP1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 1000 0 0 {name=MIN1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1060 880 0 0 {name=MIP2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1060 1000 0 0 {name=MIN2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2980 1060 0 0 {name=MBN w=8u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2980 1060 0 0 {name=MBN w=5u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3580 1060 0 0 {name=MOFF w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 4160 1060 0 0 {name=CBN model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 620 -90 0 0 {name=l1 lab=IREF}

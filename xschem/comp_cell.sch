@@ -16,32 +16,36 @@ Cc1 passes about 0.8 of the sense
 swing, which helps linearity. Bottom
 plate (c1) on SENSE, whose tap is
 padded anyway.} 140 -370 0 0 0.2 0.2 {}
-T {790 ohm. Through Cc2 it loads the gate tap with
-about 0.8 mS at 10 GHz, so it is as large as the
-headroom allows. Ic Rd is 0.41 V at code 11,
-which leaves Mc 0.34 V of Vds (vdss 0.24 V).} 720 -580 0 0 0.2 0.2 {}
+T {600 ohm. Ic Rd is 0.44 V at code 11 (732 uA), which
+leaves Mc 0.39 V of Vds against 0.29 V of vdss. At
+790 ohm Mc fell into triode at code 11. Through Cc2
+Rd is also a loss on the gate tap, so it is no smaller.} 720 -580 0 0 0.2 0.2 {}
 T {38 fF. The corner 1/(2 pi Rd Cc2) is near 5 GHz.
 Below it nearly all of Cc2 sits on the gate tap
 (37 fF at 1 GHz), so it is kept small. Bottom
 plate (c1) on INJ, away from the drain.} 880 -480 0 0 0.2 0.2 {}
-T {14 um in 1 um fingers, 25 uA/um and gm 3.2 mS
-at code 10. The width keeps Vgs near 0.70 V, so
-Mt keeps its Vds at slow_cold. Wider adds Cgd
-across the two lines.} 720 -200 0 0 0.2 0.2 {}
-T {3 um square (14 fF), which puts the pole at 14.2 GHz
-(7 GHz at 5 um). The negative conductance then grows above
-10 GHz, where S11 is no longer judged, and S11 closed
-at fast_cold. At code 10 Re Gm is -0.066 mS at 2 GHz
-and 0.91 mS at 20 GHz, and Ic/abs(Gm) at 10 GHz is
-0.62 V.} 920 -110 0 0 0.2 0.2 {}
+T {10 um in 1 um fingers, 59 uA/um and gm 3.8 mS at
+code 10 (594 uA). Narrower than the 14 um tried, because
+the smaller Cgs lets Cc1 pass more of the sense swing
+and raised the extracted bandwidth gain at slow_cold
+from 13.7 to 14.4 %. Its Vgs of 0.80 V is what Mt's
+Vds pays for.} 720 -200 0 0 0.2 0.2 {}
+T {3 um square (14 fF), which puts the pole
+g'm/(2 pi (Cs + Cgs)) near 17 GHz (7 GHz at 5 um).
+The negative conductance then grows above 10 GHz,
+where S11 is no longer judged, and S11 closed at
+fast_cold. At code 10 Re Gm is -0.074 mS at 2 GHz
+and 0.94 mS at 20 GHz, and Ic/abs(Gm) at 10 GHz
+is 0.86 V.} 920 -110 0 0 0.2 0.2 {}
 T {About 33 ohm, the DC path to the tail.
 Ic Rs comes out of the Vds of Mt, so Rs
-is 6 um wide and short (18 mV at code 11).} 140 -80 0 0 0.2 0.2 {}
-T {32 um, four times MBN in bias_gen, so the tail runs
-4 x the leg current (192, 356 and 514 uA at codes 01,
-10 and 11). L = 0.5 um for ro. The width keeps vdss low,
-so at slow_cold and code 11 Mt has 0.28 V of Vds
-against 0.19 V of vdss.} 140 110 0 0 0.2 0.2 {}
+is 6 um wide and short (24 mV at code 11).} 140 -80 0 0 0.2 0.2 {}
+T {35 um in 2.5 um fingers, seven times MBN in bias_gen,
+so a full leg gives Iu = 306 uA (316, 588 and 718 uA at
+codes 01, 10 and 11, comp_cell bench). L = 0.5 um for ro.
+The width keeps vdss low, yet at code 11 Mt reaches
+triode at the slow corners (0.20 V against 0.21 V at
+slow_cold, 0.22 V against 0.28 V at slow_hot).} 140 110 0 0 0.2 0.2 {}
 N 120 -640 600 -640 {lab=VDD}
 N 600 -640 600 -530 {lab=VDD}
 N 600 -470 600 -380 {lab=drain}
@@ -81,12 +85,12 @@ C {iopin.sym} 120 -640 0 1 {name=p5 lab=VDD}
 C {iopin.sym} 120 200 0 1 {name=p6 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 300 -220 1 0 {name=Cc1 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 440 -320 0 0 {name=Rg w=1e-6 l=1.3e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 -220 0 0 {name=Mc l=0.13u w=14u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 600 -500 0 0 {name=Rd w=1e-6 l=2.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 -220 0 0 {name=Mc l=0.13u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 600 -500 0 0 {name=Rd w=1e-6 l=2.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 800 -380 3 0 {name=Cc2 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 840 -90 0 0 {name=Cs model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 600 -60 0 0 {name=Rs w=6e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 80 0 0 {name=Mt l=0.5u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 80 0 0 {name=Mt l=0.5u w=35u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_wire.sym} 700 -380 0 0 {name=l1 lab=drain}
 C {lab_wire.sym} 510 -220 0 0 {name=l2 lab=gate}
 C {lab_wire.sym} 720 -120 0 0 {name=l3 lab=source}

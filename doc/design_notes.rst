@@ -106,9 +106,21 @@ Headroom at 1.08 V
   MPGT's triode cut the gain cells to 5.44 mA at slow_cold. The fixes were M2
   at three times M1 (168 um, its lower Vgs gives M1 its Vds), the replica
   current 7 % lower, MPR and MPGT nine times wider, the trim diode and legs
-  twice as wide, Mc at 14 um and Mt at 32 um (MBN at 8 um keeps the 4:1
-  mirror), and Rs at 6 um wide (33 ohm). The op bench now gives 100 mV at tt,
-  64 mV at slow_cold and 57 mV at slow_hot.
+  twice as wide, Mc at 14 um and Mt at 32 um, and Rs at 6 um wide. On the
+  schematic the op bench then gave 100 mV at tt, 64 mV at slow_cold and 57 mV
+  at slow_hot. The extraction later asked for more compensation current in a
+  narrower Mc (the bandwidth gain note under Drawn core), and Mt at code 11
+  went back into triode at the slow corners: the built circuit gives 95.9 mV
+  at tt (Mc at code 11), -11.8 mV at slow_cold and -55.5 mV at slow_hot (both
+  Mt at code 11). At code 10 Mt keeps 39 mV at slow_cold and none at slow_hot.
+  M1, MR1 and MPGT keep 57 mV or more everywhere. Three attempts on the tails
+  are recorded, all extracted: Mt widened from 32 to 48 um (-47 mV at
+  slow_hot, but S11 fell to -10.2 dB at fast_cold and the bandwidth gain to
+  15.0 %), Mc kept at 14 um with a 233 uA unit (13.7 % of bandwidth gain at
+  slow_cold, short of its row), and the third trim leg halved so that code 11
+  runs 2.5 units (the built circuit). The bandwidth gain is a row of the
+  specification and the margin an own row, so the margin gave way, and the
+  row sat_margin stays in signoff/pending.
 
 The replica cascode leaves saturation at 1.32 V
   MR2 copies M2 with its gate on VCAS, which is VDD, and its drain on MR1's

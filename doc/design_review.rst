@@ -133,8 +133,11 @@ results and in ``doc/design_notes.rst``.
      - M2 at 168 um, replica current 7 % lower, MPR and MPGT nine times
        wider, Mc 14 um, Mt 32 um, Rs 33 ohm, trim diode and legs twice as
        wide. The bias_gen bench now loads the generator with real cells.
-     - op bench, own row sat_margin at every corner (100, 64 and 57 mV at
-       tt, slow_cold and slow_hot; fast_cold in R26)
+     - op bench, own row sat_margin at every corner. The first fixes gave
+       100, 64 and 57 mV at tt, slow_cold and slow_hot. The retune for the
+       extracted bandwidth gain (R16) put Mt back into triode at code 11 at
+       the slow corners (-11.8 and -55.5 mV), which stands in signoff/pending
+       with fast_cold (R26).
    * - R15
      - The rsil ends span 37 to 67 ohm. At slow_hot the 1 GHz reference rises
        by the low-frequency divider (about 2.4 dB), and the bandwidth was
@@ -150,9 +153,11 @@ results and in ``doc/design_notes.rst``.
        fast_cold (S11 -7.9 dB, K 1.15 at code 11) and too weak at slow_cold
        (bandwidth gain 12.0 %).
      - blocked s11 at fast_cold, bw_boost at slow_cold
-     - The compensation pole moved from 7 to 14 GHz (Cs 3 um), the trim unit
-       rose to 175 uA, the input DC block went to 22 pF and the VGT
-       decoupling to 58 pF. Both rows are now met.
+     - The compensation pole moved from 7 to 17 GHz (Cs 3 um, Mc 10 um), the
+       trim unit rose to 306 uA with the third leg halved, Rd fell to
+       600 ohm, the input DC block went to 22 pF and the VGT decoupling to
+       58 pF. On the extracted core S11 at fast_cold is -11.1 dB and the
+       bandwidth gain at slow_cold 16.6 %.
      - rows s11, k_min and bw_boost at every corner; the crossings
    * - R17
      - At the fast, hot, 1.08 V crossing the bandwidth was 15.0 GHz, and
@@ -201,10 +206,11 @@ results and in ``doc/design_notes.rst``.
        20 GHz 0.83, 0.95 and 0.96 mS. Below the pole Gm tends to s Cs, and
        more current moves the pole instead.
      - risks bw_boost, limits the trim
-     - Not changed in this revision. The codes still select four currents,
-       and the bandwidth rises with the code (15.9, 18.4, 19.1 and 19.3 GHz
-       at tt). Slices of Mc and Cs switched with their own tail legs would
-       scale Gm at a fixed pole.
+     - The third trim leg is now half a unit, since a full leg added no Gm and
+       only took Mt's Vds. The codes still select four currents, and the
+       extracted bandwidth rises with the code (17.0, 19.8, 20.7 and
+       20.8 GHz at tt). Slices of Mc and Cs switched with their own tail legs
+       would scale Gm at a fixed pole, and are left for a later revision.
      - sparam bench (every code's figures)
    * - R24
      - Stability was thought shown at code 10 only, with code 11 at
@@ -217,8 +223,8 @@ results and in ``doc/design_notes.rst``.
      - rows k_min, delta_max, their mismatch rows, ring_decay
    * - R25
      - The unit tail current moves with the corner (150 uA at slow_cold,
-       194 uA at fast_cold) because Mt's Vds follows the supply and MBN's
-       does not.
+       194 uA at fast_cold, in the reviewer's rebuild of the 175 uA unit)
+       because Mt's Vds follows the supply and MBN's does not.
      - minor
      - Not changed. It barely moves the in-band Gm today (R23).
      - comp_cell and bias_gen benches at the corners
@@ -235,7 +241,8 @@ results and in ``doc/design_notes.rst``.
        tap misses the sense load of about 13 fF, and M2's drain alone is
        about 99 fF against the 120 fF tap.
      - minor, risks s22
-     - The extraction adds 5 fF to ground and 27 fF of coupling to S2 on each
-       drain tap, which the extracted runs carry. Not padded in this
-       revision.
+     - The extraction puts about 40 fF of wiring on each drain tap (28 fF of
+       it to S2), so the drain taps are near 150 fF, heavier than the gate
+       line, and the drain line sections went to 330 pH. Tap 1's missing
+       sense load is not padded.
      - rows s22 and bw on the extracted core

@@ -6,11 +6,12 @@ They worked concrete cases by hand (headroom, range, stability and budgets at
 the worst corner) and reported only faults that they could show. A second
 reading of the plan and the specification later added three cases (R11 to
 R13). A review of the first circuit at every corner, by simulation, added R14
-to R22. The bias and compensation were then changed, and a reviewer with only
-the specification and the new plan rebuilt the cells from the plan's sizes in
-ngspice and added R23 to R27. The table keeps each failing case, its severity, the fix and the test or
-run that covers it. Where a run is named, its figures are in the README's
-results and in ``doc/design_notes.rst``.
+to R22. The bias and compensation were then changed, and the new plan was
+reviewed against the specification alone, with the cells rebuilt from the
+plan's sizes in ngspice, which added R23 to R27. The table keeps each
+failing case, its severity, the fix and the test or run that covers it.
+Where a run is named, its figures are in the README's results and in
+``doc/design_notes.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -223,7 +224,7 @@ results and in ``doc/design_notes.rst``.
      - rows k_min, delta_max, their mismatch rows, ring_decay
    * - R25
      - The unit tail current moves with the corner (150 uA at slow_cold,
-       194 uA at fast_cold, in the reviewer's rebuild of the 175 uA unit)
+       194 uA at fast_cold, in the rebuild of the plan's 175 uA unit)
        because Mt's Vds follows the supply and MBN's does not.
      - minor
      - Not changed. It barely moves the in-band Gm today (R23).

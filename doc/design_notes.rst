@@ -166,8 +166,9 @@ The bandwidth at slow_hot
   -9.4 and -8.8 dB at fast_cold. The rsil spread over
   process and temperature is 1.83 to 1 (7 ohm/sq within 14 %, 3100 ppm/K), and
   S11 at fast_cold and the bandwidth at slow_hot need the ends within about
-  1.5 to 1. The 50 ohm nominal keeps every other row, and the row bw stays in
-  signoff/pending with its best figure.
+  1.5 to 1. The 50 ohm nominal keeps every other row. The built circuit gives
+  8.31 GHz at slow_hot on the extraction (13.1 GHz on the schematic without
+  wire loads), and the row bw stays in signoff/pending with that figure.
 
 Compensation too strong at 10 GHz
   With the pole at 7 GHz the cells gave most of their negative conductance
@@ -178,8 +179,10 @@ Compensation too strong at 10 GHz
   20 GHz (comp_cell bench at tt). The input DC block went from four plates to
   three, because a fourth cost 1.2 dB of S11 at 10 GHz at fast_cold through its
   substrate load, and the VGT decoupling doubled to 58 pF for S11 at 0.5 GHz.
-  S11 at fast_cold is now -11.3 dB and the bandwidth gain at slow_cold
-  15.4 %.
+  S11 at fast_cold became -11.3 dB and the bandwidth gain at slow_cold
+  15.4 % (schematic, with the estimated wire loads that da_core then had).
+  The extraction moved both, and the note on the bandwidth gain under Drawn
+  core gives the built figures.
 
 The bond-wire bump
   At slow_cold S21 peaks at 10.05 dB near 0.6 GHz, against 9.66 dB at 1 GHz,

@@ -14,8 +14,8 @@ T {38 fF. The corner 1/(2 pi Rg Cc1)
 is near 2 GHz. Against the gate node
 Cc1 passes about 0.8 of the sense
 swing, which helps linearity. Bottom
-plate (c1) on SENSE, whose tap is
-padded anyway.} 140 -370 0 0 0.2 0.2 {}
+plate (c1) on SENSE, where it adds to
+M2's drain rather than to Mc's gate.} 140 -370 0 0 0.2 0.2 {}
 T {600 ohm. Ic Rd is 0.44 V at code 11 (732 uA), which
 leaves Mc 0.39 V of Vds against 0.29 V of vdss. At
 790 ohm Mc fell into triode at code 11. Through Cc2

@@ -42,6 +42,13 @@ $(BUILD)/benches/prbs7.inc: meas/prbs.tcl
 	@mkdir -p $(@D)
 	tclsh meas/prbs.tcl $@
 
+# Verilog-A stage model, loaded by the model bench
+views: $(BUILD)/model/ridgeline_stage.osdi
+
+$(BUILD)/model/ridgeline_stage.osdi: model/ridgeline_stage.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
 # main job: S-parameters at typical
 sparam: views
 	signoff sim signoff/ridgeline.toml sparam --corner tt
@@ -89,7 +96,7 @@ PYTHON_EXE ?= python3
 layout: $(BUILD)/layout/da_core.gds
 
 # committed plot, written by layout/plot.py
-plots: doc/da_core_layout.png
+plots: doc/da_core_layout.png datasheet-plots
 
 $(BUILD)/layout/da_core.gds: layout/da_core.tcl layout/gds_fixup.py
 	@mkdir -p $(@D)
@@ -103,3 +110,32 @@ doc/da_core_layout.png: $(BUILD)/layout/da_core.gds layout/plot.py
 
 clean:
 	rm -rf $(BUILD)
+
+# datasheet runs and plots, outside CI: the benches are in signoff/datasheet/,
+# which CONFIGS does not reach, and the runs take about 25 minutes on two cores
+DATASHEET_INPUTS := $(LEAVES:%=$(BUILD)/xschem/%.spice) $(BUILD)/decoder/trim_decoder.spice \
+  $(BUILD)/benches/prbs7.inc $(BUILD)/layout/da_core.gds $(wildcard netlist/*.spice) \
+  benches/fixture.inc benches/sparam.sp benches/p1db.sp benches/eye.sp benches/noise.sp \
+  benches/overdrive.sp $(wildcard meas/*.tcl) signoff/ridgeline.toml \
+  signoff/ridgeline.limits.toml signoff/datasheet/ridgeline.toml
+
+.PHONY: datasheet-runs datasheet-plots
+datasheet-runs: $(BUILD)/datasheet/runs.done
+
+$(BUILD)/datasheet/runs.done: $(DATASHEET_INPUTS)
+	rm -f $@
+	tclsh scripts/plots.tcl run
+	touch $@
+
+datasheet-plots: $(BUILD)/datasheet/runs.done
+	tclsh scripts/plots.tcl plot
+
+# trim decoder: Icarus benches on the RTL and the gate netlist, and the
+# stock OpenROAD flow with its slack and violations
+.PHONY: logic flow
+logic: decoder
+	tclsh tb/logic.tcl build/logic
+
+flow:
+	flow/run.sh build/flow
+	tclsh flow/figures.tcl build/flow

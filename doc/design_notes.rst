@@ -271,3 +271,73 @@ The start-up bench on the extraction
   schematic. The row stays in signoff/pending with a 'tool:' reason, and an
   own row on the bias_gen bench (startup_block), which loads the generator
   with the amplifier's real cells, stands in.
+
+Stage model
+-----------
+
+Each attempt below was judged by the model bench (``signoff sim
+signoff/ridgeline.toml model --corner C``), model against the extracted
+core, and its figure is bw_error_pct.
+
+The simple gain stage ran high at slow_hot
+  With gds taken flat at 1 GHz, M1's Cgd to the inner node and the tap
+  wiring added, the model gave 9.95 GHz against 8.31 GHz at slow_hot
+  (19.7 %). It sat 0.4 dB high from 5 to 10 GHz, because the cell's real
+  output admittance rises from 0.36 to 0.54 mS between 1 and 10 GHz in the
+  gain_cell block run, and the model held it flat.
+
+A drain-to-inner capacitor made the model peak
+  A capacitor from the drain to the inner node was tried to give that rise.
+  Through the cascode's gain it became a negative output conductance, and
+  the model peaked (72 % on the slow_hot schematic). We dropped it, and a
+  series Closs-Rloss branch at the drain now holds the rise (10.9 % at
+  slow_hot, 7.4 % at tt).
+
+A single driven drain sees a stiff VCAS
+  Fitting every stage parameter to AC runs of the extracted core at its tap
+  ports gave 4.4 % at slow_hot, but S21 at 1 GHz came out 0.3 dB high. The
+  five drains of the amplifier move the shared VCAS together through M2's
+  Cgd, while a drain driven alone sees it stiff, so the tap fit took the
+  coupling for drain conductance. The model now has one VCAS net with its
+  decoupling and RCAS, and M1's output conductance on the inner node, all
+  from the block run. Leaf parameters and wiring alone then give 3.9, 2.7,
+  8.8 and 4.1 % at tt, slow_cold, slow_hot and fast_cold. The built model
+  lets the tap runs move only each stage's gate and drain capacitance (about
+  9 fF more on each drain and 3 to 4 fF less on each gate), which gives
+  6.2, 5.6, 2.1 and 5.2 %. The gm, gate loss and inner-pole fits at 10 GHz
+  did not carry to 20 GHz and were dropped.
+
+Isat from a DC sweep set P1dB too high
+  Isat taken from the DC transfer at a fixed drain voltage gave a model
+  P1dB of +7.4 dBm against +5.7 dBm on the transistors at tt. It now comes
+  from a stepped 10 GHz drive with the drain on a 125 ohm load (half the
+  line's impedance times five cells), where the cell is 1 dB down at 225 mV
+  of gate swing, and the model gives +5.0 dBm.
+
+Datasheet runs
+--------------
+
+.noise gives nothing with KLU
+  With ``.options klu`` the noise analysis left no output vectors, so the
+  noise deck sets ``.options sparse``. After ``.noise`` the current plot is
+  the integrated one, and the deck returns to the spectra with ``setplot
+  previous`` before writing them.
+
+A resistor's temperature parameter misstated its noise
+  A source resistor given ``temp=16.85`` made the noise of about 317 K, not
+  290 K. The source and load resistors are now noiseless, and the 290 K
+  source noise is added in the measurement.
+
+Trim decoder
+------------
+
+The first floorplan had no room for the power grid
+  With a 36 um core the stock flow stopped at PDN-0185, because the
+  platform's TopMetal1 stripes need a 13.6 um offset, 37.8 um of pitch and
+  2.2 um of width. The core is now 60 um wide (``make flow``), and the
+  decoder's four cells sit in it at a density of 0.3.
+
+Icarus reads a known concatenation as unknown
+  In Icarus 13, ``$isunknown`` returned 1 on a concatenation of known bits,
+  so the reset test failed on a correct netlist. The test checks its outputs
+  with a reduction XOR, which gives x for any unknown or floating bit.

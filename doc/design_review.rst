@@ -97,9 +97,11 @@ Where a run is named, its figures are in the README's results and in
      - 10 dB past P1dB at fast_cold, D5 peaks near 2.07 V, above the thin
        oxide's rating.
      - minor, no row
-     - The datasheet will state a maximum input power from a transient at
-       fast_cold.
-     - not built yet (listed in signoff/pending)
+     - The datasheet states a maximum input power of +6 dBm from a stepped
+       10 GHz transient at fast_cold on the extracted core, where every
+       terminal pair of the last gain cell stays within 1.5 V.
+     - overdrive bench of ``signoff/datasheet/ridgeline.toml`` (``make
+       datasheet-runs``), in ``doc/datasheet.rst``
    * - R11
      - K and abs(Delta) come from a small-signal analysis around the operating
        point, so an amplifier with a growing internal pole pair at code 11
@@ -122,8 +124,10 @@ Where a run is named, its figures are in the README's results and in
        reports it. The bandwidth from 1 GHz passes a 4 dB peak near 10 GHz.
      - risks the model's agreement
      - The sparam bench prints the S21 spread from 1 to 15 GHz for every code
-       (flat_1_15g_db_cNN); the model bench will print the same.
-     - sparam bench; the model is not built yet
+       (flat_1_15g_db_cNN), and the model bench prints it for the model and
+       the extracted transistors side by side.
+     - sparam bench, model bench (spread_model_cNN_db and
+       spread_transistor_cNN_db)
    * - R14
      - At 1.08 V the slow corners put M1, the VGT replica's PMOS and the
        compensation tail in triode. At slow_cold, code 11, M1 had 0.261 V of

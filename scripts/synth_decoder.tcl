@@ -9,3 +9,6 @@ yosys opt_clean -purge
 yosys insbuf -buf sg13g2_buf_1 A X
 yosys stat -liberty $liberty
 yosys write_json build/decoder/trim_decoder.json
+
+# gate netlist for the Icarus benches
+yosys write_verilog -noattr build/decoder/trim_decoder_cells.v

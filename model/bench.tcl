@@ -1,0 +1,887 @@
+# ridgeline-amp model bench: block runs, the Verilog-A amplifier and the extracted core
+#   tclsh model/bench.tcl   (signoff sets SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST)
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach file {touchstone rf table p1db ip3} {
+    source [file join $root meas $file.tcl]
+}
+
+namespace eval bench {
+    variable root $::root
+    variable codes {00 01 10 11}
+    variable jobs_at_once 2
+    variable kit [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] ihp-sg13g2]
+    variable osdi [file join $::root build model ridgeline_stage.osdi]
+    # 1 dB of compression as an amplitude ratio
+    variable one_db [expr {pow(10.0, -0.05)}]
+    # fit steps at the taps; the second moves no capacitance by 0.1 fF
+    variable fit_steps 2
+    variable state
+}
+
+proc bench::setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "model bench: $name is not set (run it through signoff sim)"
+    }
+    return $::env($name)
+}
+
+proc bench::read_text {path} {
+    if {![file exists $path]} {
+        error "model bench: no file $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc bench::write_text {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+proc bench::figure {name value {format %.4f}} {
+    puts "$name = [format $format $value]"
+}
+
+# Setup
+
+proc bench::spiceinit {folder} {
+    variable kit
+    variable osdi
+    if {![file exists $osdi]} {
+        error "model bench: no $osdi (make views builds it)"
+    }
+    set lines {"set num_threads=1" "set ng_nomodcheck"}
+    foreach name {psp103 psp103_nqs r3_cmc mosvar} {
+        lappend lines "osdi [file join $kit libs.tech ngspice osdi $name.osdi]"
+    }
+    lappend lines "osdi $osdi"
+    write_text [file join $folder .spiceinit] "[join $lines \n]\n"
+    set ::env(SPICE_USERINIT_DIR) $folder
+}
+
+# The top netlist by text: its own includes made absolute, da_core's left
+# out (the extracted one comes with the signoff netlist), and for the model
+# the core instance pointed at model_core.
+proc bench::amplifier {core} {
+    variable root
+    set folder [file join $root netlist]
+    set lines {}
+    set found 0
+    foreach line [split [read_text [file join $folder ridgeline_da.spice]] \n] {
+        if {[regexp -nocase {^\.include\s+(\S+)} $line -> path]} {
+            if {[file tail $path] eq "da_core.spice"} {
+                continue
+            }
+            set line ".include [file normalize [file join $folder $path]]"
+        } elseif {[regexp {^Xcore\s.*\sda_core\s*$} $line]} {
+            regsub {da_core\s*$} $line $core line
+            set found 1
+        }
+        lappend lines $line
+    }
+    if {!$found} {
+        error "model bench: netlist/ridgeline_da.spice has no Xcore line ending in da_core"
+    }
+    return "[join $lines \n]\n"
+}
+
+# a bench deck with its amplifier and fixture includes pointed at this run
+proc bench::deck {source} {
+    variable root
+    set text [read_text $source]
+    set map [list \
+        ".include ../netlist/ridgeline_da.spice" ".include circuit.spice" \
+        ".include fixture.inc" ".include [file join $root benches fixture.inc]"]
+    set result [string map $map $text]
+    if {[string first ".include circuit.spice" $result] < 0 || [string first "benches/fixture.inc" $result] < 0} {
+        error "model bench: $source does not include the amplifier and fixture.inc as expected"
+    }
+    return $result
+}
+
+proc bench::folder {name circuit deck_name deck_text} {
+    set folder [file join [setting SIGNOFF_DIR] $name]
+    file mkdir $folder
+    write_text [file join $folder circuit.spice] "[join [lmap path $circuit {string cat ".include " $path}] \n]\n"
+    write_text [file join $folder $deck_name] $deck_text
+    return $folder
+}
+
+# Runs: at most two ngspice at once, each in its own folder
+
+proc bench::start {job} {
+    variable running
+    set folder [dict get $job folder]
+    set here [pwd]
+    cd $folder
+    set channel [open |[list ngspice -b [dict get $job deck] 2>@1] r]
+    set log [open run.log w]
+    cd $here
+    fconfigure $channel -blocking 0
+    dict set running [dict get $job name] [dict create channel $channel log $log job $job started [clock seconds]]
+    fileevent $channel readable [list bench::finished [dict get $job name]]
+}
+
+proc bench::finished {name} {
+    variable running
+    variable done
+    variable failures
+    set entry [dict get $running $name]
+    set channel [dict get $entry channel]
+    puts -nonewline [dict get $entry log] [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    close [dict get $entry log]
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel} message]
+    dict unset running $name
+    set job [dict get $entry job]
+    set log [file join [dict get $job folder] run.log]
+    set problem [log_problem $log]
+    if {$status && $problem eq ""} {
+        set problem "ngspice ended with: $message"
+    }
+    if {$problem ne ""} {
+        lappend failures "$name: $problem (see $log)"
+    } else {
+        puts stderr [format "model bench: %s took %d s" $name [expr {[clock seconds] - [dict get $entry started]}]]
+        if {[dict exists $job then] && [catch {uplevel #0 [dict get $job then]} message]} {
+            lappend failures "$name: $message"
+        } else {
+            lappend done $name
+        }
+    }
+    pump
+}
+
+# ngspice carries on after many errors, so the log is read for them
+proc bench::log_problem {log} {
+    if {![file exists $log]} {
+        return "no log"
+    }
+    foreach line [split [read_text $log] \n] {
+        if {[regexp -nocase {^\s*error\b|timestep too small|simulation\(s\) aborted|no simulations run|simulation interrupted} $line]} {
+            return [string trim $line]
+        }
+    }
+    return ""
+}
+
+proc bench::pump {} {
+    variable queue
+    variable running
+    variable done
+    variable failures
+    variable jobs_at_once
+    if {[llength $failures]} {
+        if {![dict size $running]} {
+            set ::bench::over 1
+        }
+        return
+    }
+    set waiting {}
+    foreach job $queue {
+        set ready 1
+        foreach before [expr {[dict exists $job after] ? [dict get $job after] : {}}] {
+            if {$before ni $done} {
+                set ready 0
+            }
+        }
+        if {$ready && [dict size $running] < $jobs_at_once} {
+            start $job
+        } else {
+            lappend waiting $job
+        }
+    }
+    set queue $waiting
+    if {![dict size $running]} {
+        if {[llength $queue]} {
+            lappend failures "jobs [lmap job $queue {dict get $job name}] could not start"
+        }
+        set ::bench::over 1
+    }
+}
+
+proc bench::run_all {jobs} {
+    variable queue $jobs
+    variable running [dict create]
+    variable done {}
+    variable failures {}
+    set ::bench::over 0
+    pump
+    if {!$::bench::over} {
+        vwait ::bench::over
+    }
+    if {[llength $failures]} {
+        error "model bench: [join $failures "; "]"
+    }
+}
+
+# Block runs
+
+proc bench::log_values {log} {
+    set values [dict create]
+    foreach line [split [read_text $log] \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value] && [string is double -strict $value]} {
+            dict set values $name $value
+        }
+    }
+    return $values
+}
+
+proc bench::value {values name} {
+    if {![dict exists $values $name]} {
+        error "model bench: the block run printed no $name"
+    }
+    return [dict get $values $name]
+}
+
+# fundamental of tanh(x sin(theta)) over one period
+proc bench::tanh_fundamental {x} {
+    set count 256
+    set sum 0.0
+    for {set k 0} {$k < $count} {incr k} {
+        set angle [expr {2 * acos(-1) * ($k + 0.5) / $count}]
+        set sum [expr {$sum + tanh($x * sin($angle)) * sin($angle)}]
+    }
+    return [expr {2.0 * $sum / $count}]
+}
+
+# x where the fundamental of tanh(x sin) falls 1 dB below x
+proc bench::tanh_one_db {} {
+    variable one_db
+    set low 1e-3
+    set high 10.0
+    for {set i 0} {$i < 60} {incr i} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[tanh_fundamental $middle] / $middle > $one_db} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $low
+}
+
+# Isat puts the model's 1 dB point where the gain cell's own is, in the
+# stepped 10 GHz run with its drain on the line's load: list of Isat and
+# the gate swing at 1 dB
+proc bench::saturation_current {folder gm} {
+    variable one_db
+    set data [table::read [file join $folder swing.dat] 3]
+    set times [table::column $data 0]
+    set gains {}
+    set swings {}
+    for {set step 1} {$step <= 12} {incr step} {
+        set from [expr {$step * 2e-9 - 1e-9}]
+        set swing [p1db::amplitude $times [table::column $data 1] $from]
+        set current [expr {[p1db::amplitude $times [table::column $data 2] $from] / 125.0}]
+        lappend swings $swing
+        lappend gains [expr {$current / $swing}]
+    }
+    set reference [lindex $gains 0]
+    if {abs([lindex $gains 1] / $reference - 1) > 0.02} {
+        error "model bench: the gain cell's two lowest steps differ by more than 2 %, so the first is no small-signal reference"
+    }
+    for {set i 1} {$i < 12} {incr i} {
+        set ratio [expr {[lindex $gains $i] / $reference}]
+        if {$ratio <= $one_db} {
+            set previous [expr {[lindex $gains $i-1] / $reference}]
+            set share [expr {($previous - $one_db) / ($previous - $ratio)}]
+            set low [lindex $swings $i-1]
+            set swing [expr {$low * pow([lindex $swings $i] / $low, $share)}]
+            return [list [expr {$gm * $swing / [tanh_one_db]}] $swing]
+        }
+    }
+    error [format "model bench: the gain cell compresses by less than 1 dB up to %.2f V of gate swing" [lindex $swings end]]
+}
+
+# Wiring of the extracted core
+
+proc bench::farads {word} {
+    set scale [dict create f 1e-15 p 1e-12 n 1e-9 u 1e-6 a 1e-18]
+    if {[string is double -strict $word]} {
+        return $word
+    }
+    if {[regexp -nocase {^([-+0-9.e]+)([fpnua])f?$} $word -> number unit] && [string is double -strict $number]} {
+        return [expr {$number * [dict get $scale [string tolower $unit]]}]
+    }
+    error "model bench: capacitor value '$word' is not a number"
+}
+
+proc bench::role {net} {
+    set net [string tolower $net]
+    if {[regexp {^([gd])([1-5])$} $net -> kind tap]} {
+        return [list $kind $tap]
+    }
+    if {[regexp {^xgain([1-5])_s2$} $net -> tap]} {
+        return [list x $tap]
+    }
+    if {[regexp {^xcomp([2-5])_(gate|drain|source)$} $net -> cell node]} {
+        return [list $node $cell]
+    }
+    if {$net eq "vcas"} {
+        return c
+    }
+    return quiet
+}
+
+# dict of farads: g1..x5 and c (VCAS) to the quiet nets; gd1.., gx1..,
+# dx1.. within a tap, and gc1.., dc1.., xc1.. to VCAS; comp nodes as the mean
+# over the cells: comp_gate, comp_drain, comp_source, comp_gs, comp_gd
+proc bench::wiring {netlist} {
+    set wires [dict create c 0.0]
+    foreach tap {1 2 3 4 5} {
+        foreach name {g d x gd gx dx gc dc xc} {
+            dict set wires $name$tap 0.0
+        }
+    }
+    foreach name {comp_gate comp_drain comp_source comp_gs comp_gd} {
+        dict set wires $name 0.0
+    }
+    set inside 0
+    set cells {}
+    foreach line [split [read_text $netlist] \n] {
+        if {[regexp -nocase {^\.subckt\s+da_core\s} $line]} {
+            set inside 1
+            continue
+        }
+        if {$inside && [regexp -nocase {^\.ends} $line]} {
+            break
+        }
+        if {!$inside || ![regexp -nocase {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b word]} {
+            continue
+        }
+        set farads [farads $word]
+        lassign [role $a] kind_a index_a
+        lassign [role $b] kind_b index_b
+        if {"c" in [list $kind_a $kind_b] && [lsort [list $kind_a $kind_b]] in {{c g} {c d} {c x}}} {
+            set kind [expr {$kind_a eq "c" ? $kind_b : $kind_a}]
+            set index [expr {$kind_a eq "c" ? $index_b : $index_a}]
+            dict set wires ${kind}c$index [expr {[dict get $wires ${kind}c$index] + $farads}]
+            continue
+        }
+        set same [expr {$index_a ne "" && $index_a eq $index_b}]
+        set pair [coupling $kind_a $kind_b]
+        if {$same && $pair ne ""} {
+            if {[string match comp_* $pair]} {
+                dict set wires $pair [expr {[dict get $wires $pair] + $farads}]
+                lappend cells $index_a
+            } else {
+                dict set wires $pair$index_a [expr {[dict get $wires $pair$index_a] + $farads}]
+            }
+            continue
+        }
+        foreach kind [list $kind_a $kind_b] index [list $index_a $index_b] {
+            switch -- $kind {
+                g - d - x - c {
+                    dict set wires $kind$index [expr {[dict get $wires $kind$index] + $farads}]
+                }
+                gate - drain - source {
+                    dict set wires comp_$kind [expr {[dict get $wires comp_$kind] + $farads}]
+                    lappend cells $index
+                }
+            }
+        }
+    }
+    set count [llength [lsort -unique $cells]]
+    if {$count} {
+        foreach name {comp_gate comp_drain comp_source comp_gs comp_gd} {
+            dict set wires $name [expr {[dict get $wires $name] / $count}]
+        }
+    }
+    return $wires
+}
+
+# name of a coupling kept as such: gd, gx, dx on a tap, comp_gs, comp_gd in a cell
+proc bench::coupling {a b} {
+    foreach {name kinds} {gd {d g} gx {g x} dx {d x} comp_gs {gate source} comp_gd {drain gate}} {
+        if {[lsort [list $a $b]] eq $kinds} {
+            return $name
+        }
+    }
+    return ""
+}
+
+# Model parameters
+
+# complex numbers as {re im}
+proc bench::complex {re im} {
+    return [list [expr {double($re)}] [expr {double($im)}]]
+}
+
+proc bench::divide {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set d [expr {$br * $br + $bi * $bi}]
+    return [list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]]
+}
+
+proc bench::ratio {values name frequency} {
+    return [complex [value $values gain_${name}_re_$frequency] [value $values gain_${name}_im_$frequency]]
+}
+
+proc bench::add {args} {
+    set re 0.0
+    set im 0.0
+    foreach z $args {
+        set re [expr {$re + [lindex $z 0]}]
+        set im [expr {$im + [lindex $z 1]}]
+    }
+    return [list $re $im]
+}
+
+proc bench::scale {factor z} {
+    return [list [expr {$factor * [lindex $z 0]}] [expr {$factor * [lindex $z 1]}]]
+}
+
+# j omega c z
+proc bench::reactive {omega c z} {
+    return [rf::multiply [complex 0 [expr {$omega * $c}]] $z]
+}
+
+# conductance of the Closs-Rloss branch, and its admittance
+proc bench::loss {omega closs rloss} {
+    set tau [expr {$omega * $closs * $rloss}]
+    return [expr {$omega * $closs * $tau / (1.0 + $tau * $tau)}]
+}
+
+proc bench::loss_branch {omega closs rloss} {
+    return [divide [complex 0 [expr {$omega * $closs}]] [complex 1 [expr {$omega * $closs * $rloss}]]]
+}
+
+# The gain stage from the cell's block run. The conductances of M1 and M2
+# and M2's capacitances come from their operating points. The rest comes
+# from the admittances and node ratios of the gate, drain, inner-node and
+# VCAS runs, each taken through the stage's own node equations: y12 gives
+# the small Cgd, y11 less Cgd the series Cgs and its loss, the inner-node
+# run Cinner, the VCAS run the decoupling, the inner node in the gate run
+# gm, and what remains of y22 at 1, 10 and 20 GHz the drain's conductance,
+# capacitance and loss branch.
+proc bench::gain_parameters {values} {
+    set pi [expr {acos(-1)}]
+    foreach frequency {1g 10g 20g} hertz {1e9 10e9 20e9} {
+        set w($frequency) [expr {2 * $pi * $hertz}]
+    }
+    set gmcas [expr {[value $values gain_gmcas_ms] * 1e-3}]
+    set gdscas [expr {[value $values gain_gdscas_ms] * 1e-3}]
+    set gcas [expr {[value $values gain_gcas_ms] * 1e-3}]
+    set ginner [expr {[value $values gain_ginner_ms] * 1e-3}]
+    set cgscas [expr {[value $values gain_cgscas_ff] * 1e-15}]
+    set cgdcas [expr {[value $values gain_cgdcas_ff] * 1e-15}]
+    set rcas [expr {[value $values bias_rcas_kohm] * 1e3}]
+
+    set cgd [expr {max(-[lindex [ratio $values y12 10g] 1] / $w(10g), 0.0)}]
+    set input [rf::subtract [ratio $values y11 10g] [complex 0 [expr {$w(10g) * $cgd}]]]
+    lassign [divide {1 0} $input] rgate reactance
+    set cgs [expr {-1.0 / ($w(10g) * $reactance)}]
+    if {$rgate <= 0 || $cgs <= 0} {
+        error "model bench: the gain cell's input gives Rgate [format %.3g $rgate] ohm and Cgs [format %.3g $cgs] F"
+    }
+
+    # inner node: j w cinner = yx - gcas - ginner + gmcas cx - j w cgscas (1 - cx);
+    # its real part is left as a check of M1's and M2's conductances
+    foreach frequency {1g 10g} {
+        set cx [ratio $values cx $frequency]
+        set inner($frequency) [add [ratio $values yx $frequency] [complex [expr {-$gcas - $ginner}] 0] [scale $gmcas $cx] \
+            [scale -1 [reactive $w($frequency) $cgscas [rf::subtract {1 0} $cx]]]]
+    }
+    set cinner [expr {max([lindex $inner(10g) 1] / $w(10g), 0.0)}]
+    set inner_check [lindex $inner(1g) 0]
+
+    # VCAS: j w ccas = yc - 1/rcas - j w cgscas (1 - xc) - j w cgdcas
+    set xc [ratio $values xc 10g]
+    set decoupling [rf::subtract [ratio $values yc 10g] \
+        [add [complex [expr {1.0 / $rcas}] 0] [reactive $w(10g) $cgscas [rf::subtract {1 0} $xc]] [complex 0 [expr {$w(10g) * $cgdcas}]]]]
+    set ccas [expr {max([lindex $decoupling 1] / $w(10g), 0.0)}]
+
+    # gm (Vgi/Vg) = gmcas cg - (gcas + ginner + j w cinner) xg + j w cgscas (cg - xg)
+    set cg [ratio $values cg 1g]
+    set xg [ratio $values xg 1g]
+    set current [add [scale $gmcas $cg] [scale -1 [rf::multiply [complex [expr {$gcas + $ginner}] [expr {$w(1g) * $cinner}]] $xg]] \
+        [reactive $w(1g) $cgscas [rf::subtract $cg $xg]]]
+    set drive [divide {1 0} [complex 1 [expr {$w(1g) * $rgate * $cgs}]]]
+    set gm [expr {[rf::magnitude $current] / [rf::magnitude $drive]}]
+
+    # drain: Yout = y22 - gmcas cd + gcas xd - gdscas - j w cgdcas (1 - cd) - j w cgd
+    foreach frequency {1g 10g 20g} {
+        set cd [ratio $values cd $frequency]
+        set out($frequency) [add [ratio $values y22 $frequency] [scale -$gmcas $cd] \
+            [scale $gcas [ratio $values xd $frequency]] [complex -$gdscas 0] \
+            [scale -1 [reactive $w($frequency) $cgdcas [rf::subtract {1 0} $cd]]] \
+            [complex 0 [expr {-$w($frequency) * $cgd}]]]
+    }
+
+    # The loss branch's time constant sets how the rise from 10 to 20 GHz
+    # falls short of the square law, and Closs then sets its size. A drain
+    # whose loss does not rise gets no branch.
+    set rise10 [expr {[lindex $out(10g) 0] - [lindex $out(1g) 0]}]
+    set rise20 [expr {[lindex $out(20g) 0] - [lindex $out(1g) 0]}]
+    set closs 0.0
+    set rloss 1.0
+    if {$rise10 > 0 && $rise20 > $rise10 && $rise20 < 4 * $rise10} {
+        set ratio [expr {$rise20 / $rise10}]
+        set low 0.0
+        set high 10.0
+        for {set i 0} {$i < 60} {incr i} {
+            # x is the branch's omega tau at 10 GHz
+            set x [expr {($low + $high) / 2}]
+            if {4.0 * (1 + $x * $x) / (1 + 4 * $x * $x) > $ratio} {
+                set low $x
+            } else {
+                set high $x
+            }
+        }
+        set closs [expr {$rise10 * (1 + $x * $x) / ($w(10g) * $x)}]
+        set rloss [expr {$x / ($w(10g) * $closs)}]
+    }
+    # The cascode's own output conductance comes through the inner node, so
+    # what remains here is close to zero and is kept from going negative.
+    set gds [expr {max([lindex $out(1g) 0] - [loss $w(1g) $closs $rloss], 0.0)}]
+    set cdrain [expr {max(([lindex $out(10g) 1] - [lindex [loss_branch $w(10g) $closs $rloss] 1]) / $w(10g), 0.0)}]
+
+    set p [dict create]
+    dict set p gain_cgd_ff [expr {$cgd * 1e15}]
+    dict set p gain_rgate_ohm $rgate
+    dict set p gain_cgs_ff [expr {$cgs * 1e15}]
+    dict set p gain_gm_ms [expr {$gm * 1e3}]
+    dict set p gain_cinner_ff [expr {$cinner * 1e15}]
+    dict set p gain_inner_check_ms [expr {$inner_check * 1e3}]
+    dict set p gain_ccas_ff [expr {$ccas * 1e15}]
+    dict set p gain_gds_ms [expr {$gds * 1e3}]
+    dict set p gain_cdrain_ff [expr {$cdrain * 1e15}]
+    dict set p gain_closs_ff [expr {$closs * 1e15}]
+    dict set p gain_rloss_ohm $rloss
+    return $p
+}
+
+proc bench::parameters {blocks swing wires} {
+    variable codes
+    set values [log_values [file join $blocks run.log]]
+    set p [dict create]
+    foreach name {gain_ibias_ma gain_vgate_v gain_vinner_v gain_vdrain_v gain_vcas_v gain_ginner_ms gain_gmcas_ms gain_gcas_ms gain_gdscas_ms gain_cgscas_ff gain_cgdcas_ff
+                  bias_iref_v bias_rgt_kohm bias_rcas_kohm
+                  comp_cc1_ff comp_rg_ohm comp_cc2_ff comp_rd_ohm comp_rs_ohm comp_cs_ff comp_cgd_ff comp_cdrain_ff comp_csense_ff} {
+        dict set p $name [value $values $name]
+    }
+    foreach code $codes {
+        foreach name {ic_ua gm_ms gmb_ms gds_ms cgs_ff rdc_kohm gm_re_2g_ms gm_re_10g_ms gm_re_20g_ms gm_im_10g_ms} {
+            dict set p comp_${name}_c$code [value $values comp_${name}_c$code]
+        }
+    }
+    set p [dict merge $p [gain_parameters $values]]
+    lassign [saturation_current $swing [expr {[dict get $p gain_gm_ms] * 1e-3}]] isat swing
+    dict set p gain_isat_ma [expr {$isat * 1e3}]
+    dict set p gain_swing_1db_mv [expr {$swing * 1e3}]
+
+    # comp pole (g'm + 1/Rdc)/(Cs + Cgs) at each code, as the model holds it
+    foreach code $codes {
+        set conductance [expr {([dict get $p comp_gm_ms_c$code] + [dict get $p comp_gmb_ms_c$code]) * 1e-3 \
+            + 1.0 / ([dict get $p comp_rdc_kohm_c$code] * 1e3)}]
+        set capacitance [expr {([dict get $p comp_cs_ff] + [dict get $p comp_cgs_ff_c$code]) * 1e-15}]
+        dict set p comp_pole_ghz_c$code [expr {$conductance / (2 * acos(-1) * $capacitance) * 1e-9}]
+    }
+    dict set p bias_riref_kohm [expr {[dict get $p bias_iref_v] / 100e-6 * 1e-3}]
+    return $p
+}
+
+# card values of the gain stage in SI units, from the block run
+proc bench::gain_card {p} {
+    set f 1e-15
+    return [dict create \
+        ibias [expr {[dict get $p gain_ibias_ma] * 1e-3}] \
+        vgate [dict get $p gain_vgate_v] \
+        vinner [dict get $p gain_vinner_v] \
+        vdrain [dict get $p gain_vdrain_v] \
+        vcas [dict get $p gain_vcas_v] \
+        cgs [expr {[dict get $p gain_cgs_ff] * $f}] \
+        rgate [dict get $p gain_rgate_ohm] \
+        cgd [expr {[dict get $p gain_cgd_ff] * $f}] \
+        gm [expr {[dict get $p gain_gm_ms] * 1e-3}] \
+        isat [expr {[dict get $p gain_isat_ma] * 1e-3}] \
+        gcas [expr {[dict get $p gain_gcas_ms] * 1e-3}] \
+        ginner [expr {[dict get $p gain_ginner_ms] * 1e-3}] \
+        cinner [expr {[dict get $p gain_cinner_ff] * $f}] \
+        gmcas [expr {[dict get $p gain_gmcas_ms] * 1e-3}] \
+        gdscas [expr {[dict get $p gain_gdscas_ms] * 1e-3}] \
+        cgscas [expr {[dict get $p gain_cgscas_ff] * $f}] \
+        cgdcas [expr {[dict get $p gain_cgdcas_ff] * $f}] \
+        ccas [expr {[dict get $p gain_ccas_ff] * $f}] \
+        gds [expr {[dict get $p gain_gds_ms] * 1e-3}] \
+        cdrain [expr {[dict get $p gain_cdrain_ff] * $f}] \
+        closs [expr {[dict get $p gain_closs_ff] * $f}] \
+        rloss [dict get $p gain_rloss_ohm]]
+}
+
+# cards: a dict of tap to gain card, so that each tap can carry its own fit
+proc bench::model_cards {p wires vdd cards} {
+    variable codes
+    set f 1e-15
+    set comp [list \
+        venable [expr {$vdd / 2.0}] \
+        cc1 [expr {[dict get $p comp_cc1_ff] * $f}] \
+        rg [dict get $p comp_rg_ohm] \
+        cc2 [expr {[dict get $p comp_cc2_ff] * $f}] \
+        rd [dict get $p comp_rd_ohm] \
+        cs [expr {[dict get $p comp_cs_ff] * $f + [dict get $wires comp_source]}] \
+        cgd [expr {[dict get $p comp_cgd_ff] * $f + [dict get $wires comp_gd]}] \
+        cdrain [expr {[dict get $p comp_cdrain_ff] * $f + [dict get $wires comp_drain]}] \
+        cgate [dict get $wires comp_gate]]
+    foreach code $codes {
+        lappend comp \
+            ic_$code [expr {[dict get $p comp_ic_ua_c$code] * 1e-6}] \
+            gm_$code [expr {[dict get $p comp_gm_ms_c$code] * 1e-3}] \
+            gmb_$code [expr {[dict get $p comp_gmb_ms_c$code] * 1e-3}] \
+            gds_$code [expr {[dict get $p comp_gds_ms_c$code] * 1e-3}] \
+            cgs_$code [expr {[dict get $p comp_cgs_ff_c$code] * $f + [dict get $wires comp_gs]}] \
+            rdc_$code [expr {[dict get $p comp_rdc_kohm_c$code] * 1e3}]
+    }
+    set bias [list \
+        riref [expr {[dict get $p bias_riref_kohm] * 1e3}] \
+        vgt0 [dict get $p gain_vgate_v] \
+        rgt [expr {[dict get $p bias_rgt_kohm] * 1e3}] \
+        vcas0 [dict get $p gain_vcas_v] \
+        rcas [expr {[dict get $p bias_rcas_kohm] * 1e3}]]
+
+    set lines [list "* model parameters at [setting SIGNOFF_CORNER], from the block runs and the extracted core"]
+    set models {}
+    foreach tap {1 2 3 4 5} {
+        lappend models gain_stage$tap ridgeline_gain [dict get $cards $tap]
+    }
+    lappend models comp_stage ridgeline_comp $comp bias_stage ridgeline_bias $bias
+    foreach {card module values} $models {
+        lappend lines ".model $card $module"
+        foreach {name value} $values {
+            lappend lines [format "+ %s=%.6g" $name $value]
+        }
+    }
+    foreach {name value} $wires {
+        if {![string match comp_* $name]} {
+            # ngspice refuses a capacitor of exactly zero
+            lappend lines [format ".param wire_%s=%.6g" $name [expr {max($value, 1e-19)}]]
+        }
+    }
+    return "[join $lines \n]\n"
+}
+
+proc bench::print_parameters {p wires} {
+    foreach name [lsort [dict keys $p]] {
+        if {[regexp {^(gain|comp|bias)_} $name]} {
+            figure $name [dict get $p $name] %.5g
+        }
+    }
+    foreach name [lsort [dict keys $wires]] {
+        figure wire_${name}_ff [expr {[dict get $wires $name] * 1e15}] %.3f
+    }
+}
+
+# Fit at the taps
+
+# dict keyed by "measured driven" port names, each a list of {re im} from
+# 1 to 20 GHz in 1 GHz steps
+proc bench::tap_admittances {folder code} {
+    set ports {g1 g2 g3 g4 g5 d1 d2 d3 d4 d5}
+    set result [dict create]
+    foreach driven $ports {
+        set table [table::read [file join $folder taps_${driven}_c$code.dat] 21]
+        foreach port $ports index {1 3 5 7 9 11 13 15 17 19} {
+            set values [lmap re [table::column $table $index] im [table::column $table [expr {$index + 1}]] {list $re $im}]
+            if {[llength $values] != 20} {
+                error "model bench: [file join $folder taps_${driven}_c$code.dat] holds [llength $values] frequencies, not 20"
+            }
+            dict set result "$port $driven" $values
+        }
+    }
+    return $result
+}
+
+# One step of the fit at the taps, at code 00 where the cells are off and
+# their loading stays. Each gain stage's drain and gate capacitances move by
+# the difference in Im(y22) and Im(y11) at 10 GHz between the extracted core
+# and the model, which holds what the drawn devices add beyond the wiring
+# capacitors. Conductances, gm and the inner pole stay as the block run has
+# them. The result is the largest difference before the step, in fF.
+proc bench::fit_step {cards transistor model} {
+    set w10 [expr {2 * acos(-1) * 10e9}]
+    set t [tap_admittances $transistor 00]
+    set m [tap_admittances $model 00]
+    set residual 0.0
+    foreach tap {1 2 3 4 5} {
+        set drain [expr {([lindex [lindex [dict get $t "d$tap d$tap"] 9] 1] - [lindex [lindex [dict get $m "d$tap d$tap"] 9] 1]) / $w10}]
+        set gate [expr {([lindex [lindex [dict get $t "g$tap g$tap"] 9] 1] - [lindex [lindex [dict get $m "g$tap g$tap"] 9] 1]) / $w10}]
+        dict set cards $tap cdrain [expr {max([dict get $cards $tap cdrain] + $drain, 0.0)}]
+        dict set cards $tap cgs [expr {max([dict get $cards $tap cgs] + $gate, 0.0)}]
+        set residual [expr {max($residual, abs($drain), abs($gate))}]
+    }
+    return [list $cards [expr {$residual * 1e15}]]
+}
+
+proc bench::print_cards {cards} {
+    set units {cdrain {ff 1e15} cgs {ff 1e15}}
+    foreach tap {1 2 3 4 5} {
+        foreach {name unit} $units {
+            lassign $unit suffix scale
+            figure tap${tap}_${name}_$suffix [expr {[dict get $cards $tap $name] * $scale}] %.5g
+        }
+    }
+}
+
+# Results
+
+proc bench::spread_db {data low high} {
+    set gains {}
+    foreach f [dict get $data freq] z [dict get $data s21] {
+        if {$f >= $low && $f <= $high} {
+            lappend gains [rf::db $z]
+        }
+    }
+    if {![llength $gains]} {
+        error "model bench: no point from [format %g $low] to [format %g $high] Hz"
+    }
+    return [expr {[tcl::mathfunc::max {*}$gains] - [tcl::mathfunc::min {*}$gains]}]
+}
+
+proc bench::sparam_figures {model transistor} {
+    variable codes
+    foreach code $codes {
+        set m($code) [touchstone::read [file join $model sparam_c$code.s2p]]
+        set t($code) [touchstone::read [file join $transistor sparam_c$code.s2p]]
+    }
+    set bw_model [rf::bandwidth $m(10)]
+    set bw_transistor [rf::bandwidth $t(10)]
+    figure bw_model_ghz [expr {$bw_model / 1e9}]
+    figure bw_transistor_ghz [expr {$bw_transistor / 1e9}]
+    figure bw_error_pct [expr {100.0 * abs($bw_model - $bw_transistor) / $bw_transistor}] %.3f
+    figure s21_1g_model_db [rf::s21_db_at $m(10) 1e9]
+    figure s21_1g_transistor_db [rf::s21_db_at $t(10) 1e9]
+    set bw00_model [rf::bandwidth $m(00)]
+    set bw00_transistor [rf::bandwidth $t(00)]
+    figure bw00_model_ghz [expr {$bw00_model / 1e9}]
+    figure bw00_transistor_ghz [expr {$bw00_transistor / 1e9}]
+    figure bw_boost_pct [expr {100.0 * ($bw_model / $bw00_model - 1.0)}] %.3f
+    figure bw_boost_transistor_pct [expr {100.0 * ($bw_transistor / $bw00_transistor - 1.0)}] %.3f
+    foreach code $codes {
+        figure spread_model_c${code}_db [spread_db $m($code) 1e9 15e9]
+        figure spread_transistor_c${code}_db [spread_db $t($code) 1e9 15e9]
+    }
+    # S21 of both from 1 to 20 GHz, for the shape
+    foreach f {5e9 8e9 10e9 12e9 15e9 20e9} {
+        set name [format %.0fg [expr {$f / 1e9}]]
+        figure s21_${name}_model_db [rf::s21_db_at $m(10) $f]
+        figure s21_${name}_transistor_db [rf::s21_db_at $t(10) $f]
+    }
+}
+
+# the block-run stage with the extracted wiring, before the fit at the taps
+proc bench::leaf_figures {model transistor} {
+    set bandwidth [rf::bandwidth [touchstone::read [file join $model sparam_c10.s2p]]]
+    set reference [rf::bandwidth [touchstone::read [file join $transistor sparam_c10.s2p]]]
+    figure bw_leaf_ghz [expr {$bandwidth / 1e9}]
+    figure bw_leaf_error_pct [expr {100.0 * abs($bandwidth - $reference) / $reference}] %.3f
+}
+
+proc bench::p1db_figure {name folder} {
+    set data [table::read [file join $folder p1db.dat] 3]
+    set points [p1db::sweep [table::column $data 0] [table::column $data 1] [table::column $data 2]]
+    figure $name [p1db::compression $points] %.3f
+}
+
+# Main
+
+# After the block runs: the parameters are printed, and the model is
+# written with the block-run stage at every tap, once for the record and
+# once as the start of the fit.
+proc bench::derive {blocks swing netlist} {
+    variable state
+    set wires [wiring $netlist]
+    set p [parameters $blocks $swing $wires]
+    print_parameters $p $wires
+    set cards [dict create]
+    foreach tap {1 2 3 4 5} {
+        dict set cards $tap [gain_card $p]
+    }
+    set state [dict create p $p wires $wires cards $cards]
+    set dir [setting SIGNOFF_DIR]
+    write_text [file join $dir model_params_leaf.spice] [model_cards $p $wires [setting SIGNOFF_VDD] $cards]
+    write_text [file join $dir model_params.spice] [model_cards $p $wires [setting SIGNOFF_VDD] $cards]
+}
+
+proc bench::fit {transistor model step} {
+    variable state
+    lassign [fit_step [dict get $state cards] $transistor $model] cards residual
+    dict set state cards $cards
+    figure fit_step${step}_ff $residual %.3f
+    set dir [setting SIGNOFF_DIR]
+    write_text [file join $dir model_params.spice] \
+        [model_cards [dict get $state p] [dict get $state wires] [setting SIGNOFF_VDD] $cards]
+}
+
+proc bench::main {} {
+    variable root
+    variable kit
+    variable state
+    variable fit_steps
+    set dir [setting SIGNOFF_DIR]
+    set header [setting SIGNOFF_HEADER]
+    set netlist [setting SIGNOFF_NETLIST]
+    set started [clock seconds]
+    spiceinit $dir
+
+    set cells [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    write_text [file join $dir amplifier_model.spice] [amplifier model_core]
+    write_text [file join $dir amplifier_transistor.spice] [amplifier da_core]
+    set core [file join $root model ridgeline_core.spice]
+    set model_circuit [list $header [file join $dir model_params.spice] $core $cells [file join $dir amplifier_model.spice]]
+    set leaf_circuit [list $header [file join $dir model_params_leaf.spice] $core $cells [file join $dir amplifier_model.spice]]
+    set transistor_circuit [list $header $netlist $cells [file join $dir amplifier_transistor.spice]]
+    set taps_transistor [read_text [file join $root model taps.sp]]
+    set taps_model [string map {" da_core\n" " model_core\n"} $taps_transistor]
+
+    set blocks [folder blocks [list $header $netlist] blocks.sp [read_text [file join $root model blocks.sp]]]
+    set swing [folder swing [list $header $netlist] swing.sp [read_text [file join $root model swing.sp]]]
+    set transistor_taps [folder transistor_taps [list $header $netlist] taps.sp $taps_transistor]
+    set model_taps [folder model_taps [list $header [file join $dir model_params.spice] $core] taps.sp $taps_model]
+    set sparam [deck [file join $root benches sparam.sp]]
+    set p1db [deck [file join $root benches p1db.sp]]
+    set twotone [deck [file join $root model twotone.sp]]
+
+    # The extracted P1dB transient is the longest, so it starts first
+    set jobs [list \
+        [dict create name transistor_p1db deck p1db.sp folder [folder transistor_p1db $transistor_circuit p1db.sp $p1db]] \
+        [dict create name swing deck swing.sp folder $swing] \
+        [dict create name blocks deck blocks.sp after swing folder $blocks then [list bench::derive $blocks $swing $netlist]] \
+        [dict create name transistor_taps deck taps.sp folder $transistor_taps] \
+        [dict create name transistor_sparam deck sparam.sp folder [folder transistor_sparam $transistor_circuit sparam.sp $sparam]] \
+        [dict create name leaf_sparam deck sparam.sp after blocks folder [folder leaf_sparam $leaf_circuit sparam.sp $sparam]]]
+    set previous blocks
+    for {set step 1} {$step <= $fit_steps} {incr step} {
+        lappend jobs [dict create name model_taps_$step deck taps.sp after [list $previous transistor_taps] folder $model_taps \
+            then [list bench::fit $transistor_taps $model_taps $step]]
+        set previous model_taps_$step
+    }
+    lappend jobs \
+        [dict create name model_sparam deck sparam.sp after $previous folder [folder model_sparam $model_circuit sparam.sp $sparam]] \
+        [dict create name model_twotone deck twotone.sp after $previous folder [folder model_twotone $model_circuit twotone.sp $twotone]] \
+        [dict create name model_p1db deck p1db.sp after $previous folder [folder model_p1db $model_circuit p1db.sp $p1db]]
+    run_all $jobs
+
+    print_cards [dict get $state cards]
+    leaf_figures [file join $dir leaf_sparam] [file join $dir transistor_sparam]
+    sparam_figures [file join $dir model_sparam] [file join $dir transistor_sparam]
+    ip3::report [file join $dir model_twotone ip3.dat]
+    p1db_figure p1db_model_dbm [file join $dir model_p1db]
+    p1db_figure p1db_transistor_dbm [file join $dir transistor_p1db]
+    puts stderr "model bench: [expr {[clock seconds] - $started}] s at [setting SIGNOFF_CORNER]"
+}
+
+if {[info script] eq $::argv0} {
+    if {[catch {bench::main} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

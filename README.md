@@ -34,24 +34,27 @@ Each gain cell is a common-source NMOS (56 um) under a common-gate cascode (168 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/ridgeline.toml` at code 10 unless stated, in two views. The extracted view (E) is what CI signs: da_core is the capacitance-only extraction of the drawn core, and the lines, terminations, decoupling and the trim decoder (as kit standard-cell transistors) stay in the top netlist. The schematic view (S) is the same run with da_core's layout taken out of the configuration, so the core is its leaf schematics with no wire loads at all. The binding rows are judged on E. No figure comes from the model, which is not built yet.
+Every figure below comes from `signoff run signoff/ridgeline.toml` at code 10 unless stated, in two views. The extracted view (E) is what CI signs: da_core is the capacitance-only extraction of the drawn core, and the lines, terminations, decoupling and the trim decoder (as kit standard-cell transistors) stay in the top netlist. The schematic view (S) is the same run with da_core's layout taken out of the configuration, so the core is its leaf schematics with no wire loads at all. The binding rows are judged on E. The model view (M) is the same top netlist with the Verilog-A stage models in place of da_core, with parameters taken by the model bench from block runs at the same corner (see Stage model below).
 
-| Figure | Limit | tt S | tt E | slow_cold S | slow_cold E | slow_hot S | slow_hot E | fast_cold S | fast_cold E |
-|---|---|---|---|---|---|---|---|---|---|
-| S21 at 1 GHz (dB) | 7 or more | 10.80 | 10.75 | 9.67 | 9.61 | 10.77 | 10.69 | 9.67 | 9.63 |
-| -3 dB bandwidth from 1 GHz (GHz) | 15 or more | 22.21 | 20.65 | 23.53 | 21.78 | **13.12** | **8.31** | 29.97 | 27.79 |
-| bandwidth gain over code 00 (%) | 15 or more (tt, slow_cold) | 24.2 | 21.3 | 20.3 | 16.6 | | | | |
-| worst S11, 0.5 to 10 GHz (dB) | -10 or less | -12.21 | -13.29 | -11.01 | -13.15 | -12.17 | -11.97 | -9.95 | -11.14 |
-| worst S22, 0.5 to 10 GHz (dB) | -10 or less | -16.09 | -20.44 | -14.08 | -18.14 | -16.69 | -16.22 | -11.80 | -14.35 |
-| least K, all codes, 0.1 to 60 GHz | above 1 | 2.20 | 1.99 | 1.63 | 1.85 | 2.38 | 2.36 | 1.87 | 1.62 |
-| greatest abs(Delta), all codes | below 1 | 0.31 | 0.31 | 0.34 | 0.33 | 0.34 | 0.33 | 0.28 | 0.28 |
-| output P1dB at 10 GHz (dBm) | -6 or more | 5.86 | 5.68 | 3.63 | 3.51 | 3.48 | 3.64 | 7.41 | 6.79 |
-| eye opening, 25 Gb/s PRBS7 (dB) | 5 or more | 9.01 | 8.93 | 8.08 | 7.99 | 7.63 | 6.47 | 8.23 | 7.63 |
-| ringing decay after a kick, all codes (dB) | 20 or more (own row) | 60.9 | 59.7 | 62.1 | 60.7 | 57.8 | 56.7 | 63.3 | 62.3 |
-| least Vds less vdss, codes 01 to 11 (mV) | 50 or more (own row) | 95.9 | 95.9 | **-11.8** | **-11.8** | **-55.5** | **-55.5** | **-66.1** | **-66.1** |
-| start-up, whole amplifier (ns) | 12000 or less (own row) | 5754 | no figure | 8751 | no figure | 6830 | no figure | 4374 | no figure |
-| start-up, bias generator with its loads (ns) | 12000 or less (own row) | 5857 | | 8852 | | 6933 | | 4480 | |
-| supply power at code 11 (mW) | 65 or less (tt) | 36.4 | 36.4 | | | | | | |
+| Figure | Limit | tt S | tt E | tt M | slow_cold S | slow_cold E | slow_cold M | slow_hot S | slow_hot E | slow_hot M | fast_cold S | fast_cold E | fast_cold M |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| S21 at 1 GHz (dB) | 7 or more | 10.80 | 10.75 | 10.80 | 9.67 | 9.61 | 9.66 | 10.77 | 10.69 | 10.74 | 9.67 | 9.63 | 9.69 |
+| -3 dB bandwidth from 1 GHz (GHz) | 15 or more | 22.21 | 20.65 | 19.36 | 23.53 | 21.78 | 20.55 | **13.12** | **8.31** | 8.48 | 29.97 | 27.79 | 26.34 |
+| model bandwidth against E (%) | 10 or less |  |  | 6.24 |  |  | 5.63 |  |  | 2.11 |  |  | 5.23 |
+| bandwidth gain over code 00 (%) | 15 or more (tt, slow_cold) | 24.2 | 21.3 | 19.7 | 20.3 | 16.6 | 16.4 |  |  |  |  |  |  |
+| S21 spread, 1 to 15 GHz (dB) |  |  | 1.77 | 1.87 |  | 1.62 | 1.64 |  | 3.84 | 4.00 |  | 2.54 | 2.51 |
+| worst S11, 0.5 to 10 GHz (dB) | -10 or less | -12.21 | -13.29 |  | -11.01 | -13.15 |  | -12.17 | -11.97 |  | -9.95 | -11.14 |  |
+| worst S22, 0.5 to 10 GHz (dB) | -10 or less | -16.09 | -20.44 |  | -14.08 | -18.14 |  | -16.69 | -16.22 |  | -11.80 | -14.35 |  |
+| least K, all codes, 0.1 to 60 GHz | above 1 | 2.20 | 1.99 |  | 1.63 | 1.85 |  | 2.38 | 2.36 |  | 1.87 | 1.62 |  |
+| greatest abs(Delta), all codes | below 1 | 0.31 | 0.31 |  | 0.34 | 0.33 |  | 0.34 | 0.33 |  | 0.28 | 0.28 |  |
+| output P1dB at 10 GHz (dBm) | -6 or more | 5.86 | 5.68 | 5.04 | 3.63 | 3.51 | 2.88 | 3.48 | 3.64 | 2.96 | 7.41 | 6.79 | 6.63 |
+| output IP3 at 10 GHz (dBm) | 5 or more (stretch, M at tt) |  |  | 14.45 |  |  | 12.27 |  |  | 12.48 |  |  | 15.98 |
+| eye opening, 25 Gb/s PRBS7 (dB) | 5 or more | 9.01 | 8.93 |  | 8.08 | 7.99 |  | 7.63 | 6.47 |  | 8.23 | 7.63 |  |
+| ringing decay after a kick, all codes (dB) | 20 or more (own row) | 60.9 | 59.7 |  | 62.1 | 60.7 |  | 57.8 | 56.7 |  | 63.3 | 62.3 |  |
+| least Vds less vdss, codes 01 to 11 (mV) | 50 or more (own row) | 95.9 | 95.9 |  | **-11.8** | **-11.8** |  | **-55.5** | **-55.5** |  | **-66.1** | **-66.1** |  |
+| start-up, whole amplifier (ns) | 12000 or less (own row) | 5754 | no figure |  | 8751 | no figure |  | 6830 | no figure |  | 4374 | no figure |  |
+| start-up, bias generator with its loads (ns) | 12000 or less (own row) | 5857 |  |  | 8852 |  |  | 6933 |  |  | 4480 |  |  |
+| supply power at code 11 (mW) | 65 or less (tt) | 36.4 | 36.4 |  |  |  |  |  |  |  |  |  |  |
 
 Bold figures miss their limit and stand in `signoff/pending`, each with its reason. The extraction does not change an operating point, so the saturation margins are the same in both views. The whole-amplifier start-up bench gives no figure on the extraction because of a limitation of signoff's probe names, and the bias generator's bench stands in (both are in `doc/design_notes.rst`).
 
@@ -68,7 +71,7 @@ The margins of the met binding rows on the extracted view, at their worst corner
 | output P1dB | 3.51 dBm | slow_cold | 9.5 dB |
 | supply power | 36.4 mW | tt | 28.6 mW |
 
-The 20 mismatch samples at tt (extracted) gave S21 at 1 GHz from 10.38 to 10.91 dB, K from 1.93 to 2.12, abs(Delta) from 0.303 to 0.307 over all four codes, and a bandwidth from 20.01 to 21.06 GHz (own row bw_mismatch). The stretch bandwidth of 22 GHz is missed at tt on the extraction (20.65 GHz) and met on the schematic (22.21 GHz). The planted circuit fault (an input DC block of 7 pF) is caught by the S11 row.
+The 20 mismatch samples at tt (extracted) gave S21 at 1 GHz from 10.38 to 10.91 dB, K from 1.93 to 2.12, abs(Delta) from 0.303 to 0.307 over all four codes, and a bandwidth from 20.01 to 21.06 GHz (own row bw_mismatch). The stretch bandwidth of 22 GHz is missed at tt on the extraction (20.65 GHz) and met on the schematic (22.21 GHz). The stretch output IP3 of +5 dBm is met on the model at tt (14.45 dBm).
 
 The block benches (`make blocks`, schematic, tt) give:
 
@@ -85,6 +88,22 @@ The block benches (`make blocks`, schematic, tt) give:
 | bias_gen | tail current a cell, codes 01, 10, 11 | 319, 595, 731 uA |
 | bias_gen | own supply current | 0.47 mA |
 
+## Stage model
+
+`model/ridgeline_stage.va` holds the stage models, compiled by OpenVAF and loaded by ngspice as OSDI. The gain stage has Cgs with its series loss, a small Cgd, and a drain current of Ibias + Isat tanh(gm vgs / Isat) into the cascode's inner node, where M1's output conductance and the node capacitance sit. M2 drives the drain from its gate on the shared VCAS net, and the drain carries its own conductance, capacitance and a series loss branch. The compensation stage couples SENSE through Cc1 onto a gate biased through Rg, and its transconductor (gm, gmb, Cgs, a tanh limit at its tail current) is degenerated by Cs with its DC path and drives Rd, whose current reaches INJ through Cc2, so the transfer has its pole at gm/(Cs + Cgs) between its two coupling corners. `model/ridgeline_core.spice` arranges them with da_core's pins.
+
+The model bench (`tclsh model/bench.tcl`, run by signoff at each corner) simulates everything it compares. Block runs of gain_cell and comp_cell, biased by bias_gen at every trim code, give every parameter. The extracted core's wiring capacitance at each tap is read from the extracted netlist, and an AC run of the extracted core at its tap ports trims each stage's gate and drain capacitance. It then runs the S-parameters of the model amplifier and of the extracted amplifier at all four codes, a two-tone transient of the model at 9.95 and 10.05 GHz for the output IP3, and the stepped P1dB transient on both. Every derived parameter is printed beside the figures. The model's bandwidth lies within 6.3 % of the extracted transistors' at every corner (the row model_bw allows 10 %), and the S21 spread from 1 to 15 GHz agrees within 0.2 dB for every code. One bench run takes about 7 minutes a corner. The planted fault `tests/faults/comp_cc_small.patch` draws Cc2 at a tenth of its area. Through the block runs it takes the model's bandwidth gain at tt from 19.7 to 4.6 %, and the own row model_boost (15 % or more at tt and slow_cold, as for the transistors) catches it.
+
+## Trim decoder
+
+`rtl/trim_decoder.sv` decodes TRIM1 and TRIM0 into the thermometer enables EN0 to EN2 and OFF. `tb/trim_decoder_tb.sv` checks every code and every change between codes against a reference table, and `tb/trim_decoder_reset_tb.sv` powers up with the pins unknown, drives them one at a time and then leaves them open (pulled to code 10), failing on any unknown or floating output once the inputs are known. `tb/logic.tcl` runs both in Icarus on the RTL and on the yosys netlist of kit cells with the kit's Verilog models, and prints the failures (0, row logic_bench). The planted fault `tests/faults/en2_decode.patch` decodes EN2 as TRIM1 or TRIM0, and the benches report 44 failures.
+
+`flow/run.sh` takes the decoder through the stock OpenROAD flow for ihp-sg13g2 with `flow/config.mk` and `flow/constraint.sdc` (a 10 ns virtual clock with 20 % input and output budgets, derated by 0.95 and 1.05), timed at the slow and fast corners. `flow/figures.tcl` reads the flow's reports: a worst slack of 4.43 ns at the slow corner and 4.19 ns at the fast one, and no router or DRC violation. The KLayout deck also reports 15 markers of the chip-level density and coverage rules, which hold for a whole chip after fill and are not counted in the violations row. The flow takes about 2 minutes.
+
+## Datasheet
+
+`doc/datasheet.rst` gives the pins, operating conditions, trim codes and electrical tables over the corners, each figure with its view and run, with the noise figure from `.noise`, the group delay spread and the maximum input power from an overdrive transient at fast_cold (+6 dBm). Its plots are made by `make plots` (`scripts/plots.tcl` with gnuplot), whose runs (`make datasheet-runs`, about 25 minutes on two cores) use the benches of `signoff/datasheet/ridgeline.toml`, outside CI.
+
 ## Layout
 
 `layout/da_core.tcl` draws da_core in Magic from the kit's device generators: five gain cells at one pitch and in one orientation with their taps on TopMetal2, four identical compensation cells, the G1 pad and the bias generator, whose mirrors and trim legs are interdigitated with dummies. `make layout` writes `build/layout/da_core.gds`, and `signoff run signoff/core.toml` checks it. It is 52,915 um2, clean in the kit's DRC, and matches its schematic in netgen LVS. The planted layout fault (an open injection capacitor in cell 5) is caught by LVS. `make plots` draws `doc/da_core_layout.png` with `layout/plot.py`.
@@ -97,17 +116,20 @@ The specification's crossings (slow and cold at 1.32 V, fast and hot at 1.08 V, 
 
 ## Building and testing
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, yosys (with read_slang), Magic, netgen, KLayout with its Python module (`$PYTHON_EXE`), tclsh with tcllib, and `signoff`, the project's sign-off tool. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, yosys (with read_slang), Magic, netgen, KLayout with its Python module (`$PYTHON_EXE`), tclsh with tcllib, OpenVAF, Icarus Verilog, the OpenROAD flow under `$FLOW_HOME`, and `signoff`, the project's sign-off tool. `make plots` also needs gnuplot. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`.
 
 ```
 make            # netlists every view and runs the S-parameter bench at typical
 make layout     # draws da_core into build/layout/da_core.gds
 make test       # measurement tests, block benches, signoff run on each configuration, the pending list
 make crossings  # the shortest benches at the specification's crossings, into doc/crossings.rst (outside CI)
-make plots      # doc/da_core_layout.png from the GDS
+make logic      # the decoder's Icarus benches on the RTL and the gate netlist
+make flow       # the decoder through the stock OpenROAD flow, with its slack and violations
+make datasheet-runs  # the datasheet's runs on the extracted core (outside CI)
+make plots      # the datasheet's plots and doc/da_core_layout.png
 ```
 
-`signoff/ridgeline.toml` holds every row of the specification and the project's own rows, and simulates the extracted core. `signoff/core.toml` checks the drawn core alone: DRC, LVS, extraction and its bandwidth. The planted faults are `tests/faults/cin_small.patch` (caught by the S11 row) and `tests/faults/layout_open_inject.patch` (caught by LVS).
+`signoff/ridgeline.toml` holds every row of the specification and the project's own rows, and simulates the extracted core. `signoff/core.toml` checks the drawn core alone: DRC, LVS, extraction and its bandwidth. The planted faults are `tests/faults/cin_small.patch` (an input DC block of 7 pF, caught by the S11 row), `tests/faults/comp_cc_small.patch` (caught by the model's row model_boost), `tests/faults/en2_decode.patch` (caught by the decoder benches) and `tests/faults/layout_open_inject.patch` (caught by LVS).
 
 ## Layout of the repository
 
@@ -116,9 +138,12 @@ make plots      # doc/da_core_layout.png from the GDS
 | `xschem/` | leaf schematics and symbols: gain_cell, comp_cell, bias_gen |
 | `netlist/` | SPICE above the leaves: coil, mderived_end, da_core, ridgeline_da |
 | `layout/` | Magic Tcl script of da_core, its GDS fix-up and plot |
-| `rtl/` | trim decoder; `scripts/` maps it to the kit's standard cells and writes its SPICE, and runs the crossings |
+| `rtl/` | trim decoder; `scripts/` maps it to the kit's standard cells and writes its SPICE, runs the crossings and makes the plots |
+| `tb/` | the decoder's testbenches and their runner |
+| `flow/` | OpenROAD flow script, settings and constraints for the decoder |
+| `model/` | Verilog-A stage models, the model core and the model bench with its decks |
 | `benches/` | ngspice decks |
 | `meas/` | Tcl measurements, tested by `tests/` on inputs in `tests/cases/` |
-| `signoff/` | configurations, locked limits, the crossings' corners, pending list |
+| `signoff/` | configurations, locked limits, the crossings' corners, the datasheet's benches, pending list |
 | `tests/faults/` | planted faults, applied to a copy by signoff |
-| `doc/` | design review, design notes, crossings, layout plot |
+| `doc/` | datasheet, design review, design notes, crossings, plots and their gnuplot scripts |

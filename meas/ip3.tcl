@@ -3,6 +3,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here table.tcl]
+source [file join $here dft.tcl]
 
 namespace eval ip3 {
     variable lower 9.95e9
@@ -12,26 +13,6 @@ namespace eval ip3 {
     variable period 20e-9
     variable settle 10e-9
     variable load 50.0
-}
-
-# amplitude at one frequency over [from, to) by a single-bin DFT
-proc ip3::amplitude {times values frequency from to} {
-    set omega [expr {2 * acos(-1) * $frequency}]
-    # Both ends move back by 1 fs, so a sample that sits on an end by
-    # rounding is counted once.
-    set from [expr {$from - 1e-15}]
-    set to [expr {$to - 1e-15}]
-    set in_phase 0.0
-    set quadrature 0.0
-    set count 0
-    foreach time $times value $values {
-        if {$time >= $from && $time < $to} {
-            set in_phase [expr {$in_phase + $value * cos($omega * $time)}]
-            set quadrature [expr {$quadrature + $value * sin($omega * $time)}]
-            incr count
-        }
-    }
-    return [expr {2.0 * hypot($in_phase, $quadrature) / $count}]
 }
 
 proc ip3::dbm {amplitude} {
@@ -89,7 +70,7 @@ proc ip3::measure {times values} {
     foreach {name frequency} [list \
         lower $lower upper $upper \
         im3_lower [expr {2 * $lower - $upper}] im3_upper [expr {2 * $upper - $lower}]] {
-        dict set result ${name}_dbm [dbm [amplitude $times $values $frequency $from $to]]
+        dict set result ${name}_dbm [dbm [dft::amplitude $times $values $frequency $from $to]]
     }
     foreach side {lower upper} {
         set fundamental [dict get $result ${side}_dbm]

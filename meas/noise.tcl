@@ -3,6 +3,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here table.tcl]
+source [file join $here rf.tcl]
 
 namespace eval noise {
     variable boltzmann 1.380649e-23
@@ -30,16 +31,7 @@ proc noise::at {freqs values frequency} {
     if {$frequency < $first || $frequency > $last} {
         error "noise: [format %g $frequency] Hz lies outside the sweep [format %g $first] to [format %g $last] Hz"
     }
-    for {set i 1} {$i < [llength $freqs]} {incr i} {
-        set f1 [lindex $freqs $i]
-        if {$frequency <= $f1} {
-            set f0 [lindex $freqs $i-1]
-            set y0 [lindex $values $i-1]
-            set y1 [lindex $values $i]
-            set share [expr {log($frequency / $f0) / log($f1 / $f0)}]
-            return [expr {$y0 + $share * ($y1 - $y0)}]
-        }
-    }
+    return [rf::at [lmap f $freqs {expr {log($f)}}] $values [expr {log($frequency)}]]
 }
 
 # {value frequency} of the highest value from low to high, ends included

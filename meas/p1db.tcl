@@ -3,6 +3,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here table.tcl]
+source [file join $here dft.tcl]
 
 namespace eval p1db {
     variable carrier 10e9
@@ -16,29 +17,11 @@ namespace eval p1db {
     variable agreement 0.2
 }
 
-# amplitude of the carrier over [from, from + window) by a single-bin DFT
+# amplitude of the carrier over [from, from + window), which holds whole cycles
 proc p1db::amplitude {times values from} {
     variable carrier
     variable window
-    set omega [expr {2 * acos(-1) * $carrier}]
-    # Both ends move back by 1 fs, so a sample that sits on an end by
-    # rounding is counted once, and every window holds whole cycles.
-    set from [expr {$from - 1e-15}]
-    set to [expr {$from + $window}]
-    set in_phase 0.0
-    set quadrature 0.0
-    set count 0
-    foreach time $times value $values {
-        if {$time >= $from && $time < $to} {
-            set in_phase [expr {$in_phase + $value * cos($omega * $time)}]
-            set quadrature [expr {$quadrature + $value * sin($omega * $time)}]
-            incr count
-        }
-    }
-    if {$count < 20} {
-        error "p1db: $count samples from [format %g $from] s; the run is too short or too coarse"
-    }
-    return [expr {2.0 * hypot($in_phase, $quadrature) / $count}]
+    return [dft::amplitude $times $values $carrier $from [expr {$from + $window}]]
 }
 
 proc p1db::dbm {amplitude} {
@@ -102,11 +85,16 @@ proc p1db::compression {points} {
     error "p1db: the gain falls only [format %.2f $loss] dB by [format %.1f $pout] dBm output, so the sweep ends before 1 dB compression"
 }
 
-proc p1db::main {folder} {
+# list of the small-signal gain and the output P1dB of FOLDER/p1db.dat
+proc p1db::measure {folder} {
     set data [table::read [file join $folder p1db.dat] 3]
     set points [sweep [table::column $data 0] [table::column $data 1] [table::column $data 2]]
-    set p1db [compression $points]
-    puts [format "gain_small_db = %.3f" [lindex [reference $points] 1]]
+    return [list [lindex [reference $points] 1] [compression $points]]
+}
+
+proc p1db::main {folder} {
+    lassign [measure $folder] gain p1db
+    puts [format "gain_small_db = %.3f" $gain]
     puts [format "p1db_dbm = %.3f" $p1db]
 }
 

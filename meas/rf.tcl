@@ -110,3 +110,44 @@ proc rf::k_min {data} {
 proc rf::delta_max {data} {
     return [::tcl::mathfunc::max {*}[lmap point [stability $data] {lindex $point 1}]]
 }
+
+# group delay of S21 between adjacent points: list of the upper
+# frequencies and the delays
+proc rf::group_delays {data} {
+    set freqs [dict get $data freq]
+    set phases {}
+    set unwrapped 0.0
+    set previous {}
+    foreach z [dict get $data s21] {
+        lassign $z re im
+        set phase [expr {atan2($im, $re)}]
+        if {$previous ne ""} {
+            set step [expr {$phase - $previous}]
+            set step [expr {$step - 2 * acos(-1) * round($step / (2 * acos(-1)))}]
+            set unwrapped [expr {$unwrapped + $step}]
+        }
+        set previous $phase
+        lappend phases $unwrapped
+    }
+    set delays {}
+    for {set i 1} {$i < [llength $freqs]} {incr i} {
+        set df [expr {[lindex $freqs $i] - [lindex $freqs $i-1]}]
+        set dp [expr {[lindex $phases $i] - [lindex $phases $i-1]}]
+        lappend delays [expr {-$dp / (2 * acos(-1) * $df)}]
+    }
+    return [list [lrange $freqs 1 end] $delays]
+}
+
+# greatest less least of ys from low to high, ends included
+proc rf::spread {xs ys low high} {
+    set inside {}
+    foreach x $xs y $ys {
+        if {$x >= $low && $x <= $high} {
+            lappend inside $y
+        }
+    }
+    if {![llength $inside]} {
+        error "rf: no point from [format %g $low] to [format %g $high] Hz"
+    }
+    return [expr {[tcl::mathfunc::max {*}$inside] - [tcl::mathfunc::min {*}$inside]}]
+}

@@ -6,44 +6,6 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here touchstone.tcl]
 source [file join $here rf.tcl]
 
-proc group_delays {data} {
-    set freqs [dict get $data freq]
-    set phases {}
-    set unwrapped 0.0
-    set previous {}
-    foreach z [dict get $data s21] {
-        lassign $z re im
-        set phase [expr {atan2($im, $re)}]
-        if {$previous ne ""} {
-            set step [expr {$phase - $previous}]
-            set step [expr {$step - 2 * acos(-1) * round($step / (2 * acos(-1)))}]
-            set unwrapped [expr {$unwrapped + $step}]
-        }
-        set previous $phase
-        lappend phases $unwrapped
-    }
-    set delays {}
-    for {set i 1} {$i < [llength $freqs]} {incr i} {
-        set df [expr {[lindex $freqs $i] - [lindex $freqs $i-1]}]
-        set dp [expr {[lindex $phases $i] - [lindex $phases $i-1]}]
-        lappend delays [expr {-$dp / (2 * acos(-1) * $df)}]
-    }
-    return [list [lrange $freqs 1 end] $delays]
-}
-
-proc spread {xs ys low high} {
-    set inside {}
-    foreach x $xs y $ys {
-        if {$x >= $low && $x <= $high} {
-            lappend inside $y
-        }
-    }
-    if {![llength $inside]} {
-        error "sparam: no point from [format %g $low] to [format %g $high] Hz"
-    }
-    return [expr {[tcl::mathfunc::max {*}$inside] - [tcl::mathfunc::min {*}$inside]}]
-}
-
 proc main {folder} {
     set codes {00 01 10 11}
     foreach code $codes {
@@ -60,8 +22,8 @@ proc main {folder} {
     puts [format "bw_boost_pct = %.3f" [expr {100.0 * ($bandwidth / $plain - 1.0)}]]
     puts [format "s11_max_db = %.4f" [rf::worst_db $main s11 0.5e9 10e9]]
     puts [format "s22_max_db = %.4f" [rf::worst_db $main s22 0.5e9 10e9]]
-    lassign [group_delays $main] freqs delays
-    puts [format "gd_spread_1_15g_ps = %.3f" [expr {1e12 * [spread $freqs $delays 1e9 15e9]}]]
+    lassign [rf::group_delays $main] freqs delays
+    puts [format "gd_spread_1_15g_ps = %.3f" [expr {1e12 * [rf::spread $freqs $delays 1e9 15e9]}]]
 
     # stability over every code
     set k {}
@@ -72,7 +34,7 @@ proc main {folder} {
         set freqs [dict get $data($code) freq]
         set gains [rf::db_list [dict get $data($code) s21]]
         puts [format "s21_1g_db_c$code = %.4f" [rf::s21_db_at $data($code) 1e9]]
-        puts [format "flat_1_15g_db_c$code = %.4f" [spread $freqs $gains 1e9 15e9]]
+        puts [format "flat_1_15g_db_c$code = %.4f" [rf::spread $freqs $gains 1e9 15e9]]
     }
     puts [format "k_min = %.5f" [tcl::mathfunc::min {*}$k]]
     puts [format "delta_max = %.5f" [tcl::mathfunc::max {*}$delta]]

@@ -734,16 +734,7 @@ proc bench::print_cards {cards} {
 # Results
 
 proc bench::spread_db {data low high} {
-    set gains {}
-    foreach f [dict get $data freq] z [dict get $data s21] {
-        if {$f >= $low && $f <= $high} {
-            lappend gains [rf::db $z]
-        }
-    }
-    if {![llength $gains]} {
-        error "model bench: no point from [format %g $low] to [format %g $high] Hz"
-    }
-    return [expr {[tcl::mathfunc::max {*}$gains] - [tcl::mathfunc::min {*}$gains]}]
+    return [rf::spread [dict get $data freq] [rf::db_list [dict get $data s21]] $low $high]
 }
 
 proc bench::sparam_figures {model transistor} {
@@ -786,9 +777,7 @@ proc bench::leaf_figures {model transistor} {
 }
 
 proc bench::p1db_figure {name folder} {
-    set data [table::read [file join $folder p1db.dat] 3]
-    set points [p1db::sweep [table::column $data 0] [table::column $data 1] [table::column $data 2]]
-    figure $name [p1db::compression $points] %.3f
+    figure $name [lindex [p1db::measure $folder] 1] %.3f
 }
 
 # Main

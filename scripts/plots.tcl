@@ -6,8 +6,6 @@ set root [pwd]
 foreach file {touchstone rf table prbs p1db eye noise overdrive} {
     source [file join $root meas $file.tcl]
 }
-# sparam.tcl defines its procs globally; we use group_delays
-source [file join $root meas sparam.tcl]
 
 set config signoff/datasheet/ridgeline.toml
 set runs build/datasheet
@@ -222,7 +220,7 @@ proc plot_sparam {} {
     gnuplot stability doc/stability.png [list data $runs/plots/stability.dat run $sweep view $view worst_title "$worst_corner, least K"]
 
     set curves [lmap corner $corners {
-        lassign [group_delays [sparam_data $corner 10]] freqs delays
+        lassign [rf::group_delays [sparam_data $corner 10]] freqs delays
         list $freqs [lmap delay $delays {expr {$delay * 1e12}}]
     }]
     write_table $runs/plots/group_delay.dat [curve_rows $curves]
@@ -330,9 +328,9 @@ proc summary {} {
     lappend lines "Group delay spread from 1 to 15 GHz, code 10, [one_view sparam $corners]: [run_command sparam]"
     lappend lines [format "  %-10s %18s %18s" corner gd_spread_1_15g_ps "spread 2 to 15 GHz"]
     foreach corner $corners {
-        lassign [group_delays [sparam_data $corner 10]] freqs delays
+        lassign [rf::group_delays [sparam_data $corner 10]] freqs delays
         lappend lines [format "  %-10s %18s %18.3f" $corner [dict get [figures sparam $corner] gd_spread_1_15g_ps] \
-                           [expr {1e12 * [spread $freqs $delays 2e9 15e9]}]]
+                           [expr {1e12 * [rf::spread $freqs $delays 2e9 15e9]}]]
     }
     lappend lines ""
 

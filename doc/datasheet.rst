@@ -3,7 +3,8 @@ ridgeline-amp datasheet
 
 ridgeline-amp is a 50 ohm distributed amplifier on IHP SG13G2 for the
 broadband gain stage of an optical-link receiver or driver. It gives about
-10 dB of gain from 0.5 GHz to beyond 20 GHz at typical, from one 1.2 V
+10 dB of gain from 0.5 GHz to beyond 20 GHz at typical (extracted view, in the
+tables below), from one 1.2 V
 supply, with inputs and outputs matched to 50 ohm.
 
 Five common-source gain cells with cascodes sit between two lumped 50 ohm
@@ -349,7 +350,8 @@ transfer of a source-degenerated NMOS with its pole at gm/(Cs + Cgs). The
 model bench (``model`` in ``signoff/ridgeline.toml``) takes every parameter
 from block runs of gain_cell and comp_cell at the bias that bias_gen sets, at
 each corner and code, adds the extracted wiring at each tap, and simulates
-the model and the extracted transistors side by side.
+the model and the extracted transistors side by side. The table is from
+``signoff run signoff/ridgeline.toml`` (model bench, M against E).
 
 .. list-table::
    :header-rows: 1
@@ -419,10 +421,11 @@ The decoder is four kit standard cells (``rtl/trim_decoder.sv``). Its
 Icarus testbenches check every code and every change between codes on the
 RTL and on the mapped netlist, and a reset test powers up with the pins
 unknown and fails on any unknown or floating output once they are known
-(``logic`` bench, 0 failures). Placed and routed by the stock OpenROAD flow,
+(``logic`` bench in ``signoff run signoff/ridgeline.toml``, 0 failures). Placed and routed by the stock OpenROAD flow,
 it has a worst slack of 4.43 ns at the slow corner (1.08 V, 125 C) and
 4.19 ns at the fast corner (1.32 V, -40 C) against a 10 ns virtual clock with
-a 5 % derate, and no routing or DRC violation (``flow`` bench). The 15
+a 5 % derate, and no routing or DRC violation (``flow`` bench in the same
+run). The 15
 markers of the KLayout deck's chip-level density and coverage rules are not
 counted, because those rules hold for a whole chip after fill.
 
@@ -507,14 +510,19 @@ Limitations
 - The -3 dB bandwidth at slow_hot is 8.31 GHz against the specification's
   15 GHz. The rsil terminations reach 67 ohm there, so the backward waves
   return in phase at low frequency and lift S21 at 1 GHz, and the bandwidth
-  is measured from that raised level. The fast, hot, 1.08 V crossing gives
-  14.63 GHz for the same reason. A lower termination nominal fails S11 and
+  is measured from that raised level (extracted, sparam bench). The fast,
+  hot, 1.08 V crossing gives 14.63 GHz for the same reason (extracted,
+  ``make crossings``). A lower termination nominal fails S11 and
   K at fast_cold.
 - Some devices run with less than 50 mV of Vds above vdss: the compensation
   tails at code 11 at the slow corners (-11.8 mV at slow_cold, -55.5 mV at
-  slow_hot) and the bias replica's cascode at fast_cold (-66.1 mV). The
-  amplifier's figures above include their effect.
+  slow_hot) and the bias replica's cascode at fast_cold (-66.1 mV), from the
+  op bench in ``signoff run signoff/ridgeline.toml`` (the extraction leaves
+  operating points as the schematic has them). The amplifier's figures above
+  include their effect.
 - The whole-amplifier start-up bench gives no figure on the extraction,
   because signoff does not rename its probes inside da_core. On the
-  schematic it settles in 8751 ns at most, and the bias generator with the
-  amplifier's loads settles in 8852 ns at most.
+  schematic it settles in 8751 ns at most (``signoff sim
+  signoff/ridgeline.toml startup --schematic``), and the bias generator with
+  the amplifier's loads (bias_gen bench, schematic, in ``signoff run
+  signoff/ridgeline.toml``) settles in 8852 ns at most.

@@ -85,7 +85,8 @@ C {iopin.sym} 120 -640 0 1 {name=p5 lab=VDD}
 C {iopin.sym} 120 200 0 1 {name=p6 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 300 -220 1 0 {name=Cc1 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 440 -320 0 0 {name=Rg w=1e-6 l=1.3e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 -220 0 0 {name=Mc l=0.13u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 -220 0 0 {name=Mc l=0.13u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode"}
 C {sg13g2_pr/rppd.sym} 600 -500 0 0 {name=Rd w=1e-6 l=2.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 800 -380 3 0 {name=Cc2 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 840 -90 0 0 {name=Cs model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}

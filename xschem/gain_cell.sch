@@ -41,7 +41,9 @@ C {ipin.sym} 240 -100 0 0 {name=p1 lab=G}
 C {opin.sym} 680 -340 0 0 {name=p2 lab=D}
 C {ipin.sym} 80 -200 0 0 {name=p3 lab=VCAS}
 C {iopin.sym} 80 0 0 1 {name=p4 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 -100 0 0 {name=M1 l=0.13u w=56u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 -200 0 0 {name=M2 l=0.13u w=168u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 -100 0 0 {name=M1 l=0.13u w=56u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 -200 0 0 {name=M2 l=0.13u w=168u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode"}
 C {sg13g2_pr/cap_cmim.sym} 160 -170 0 0 {name=C1 model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
 C {lab_wire.sym} 400 -150 0 0 {name=l1 lab=S2}

@@ -21,15 +21,15 @@ array set size {
     bias.MNR   {8 2 4}
     bias.MNT   {14 2 7}
     bias.MPR   {108 0.5 18}
-    bias.MPGT  {432 0.5 72}
+    bias.MPGT  {864 0.5 144}
     bias.MPT   {64 2 16}
     bias.ML    {32 2 8}
     bias.MPTS  {16 0.13 8}
     bias.MS    {8 0.13 4}
     bias.MIP   {1 0.13 1}
     bias.MIN   {0.5 0.13 1}
-    bias.MR2   {6 0.13 1}
-    bias.MR1   {2 0.13 1}
+    bias.MR2   {12 0.13 2}
+    bias.MR1   {4 0.13 2}
     bias.MBN   {5 0.5 2}
     bias.MOFF  {2 0.13 1}
     bias.RCAS  {1 7.4}
@@ -571,12 +571,14 @@ set mirror_n [group {A T R A T T A R A | T | A R A T T A R T A} [dict create \
     A [list [unit MN0 sg13_lv_nmos] IREF IREF VSS] R [list [unit MNR sg13_lv_nmos] PR IREF VSS] \
     T [list [unit MNT sg13_lv_nmos] PT IREF VSS] D [list [unit MN0 sg13_lv_nmos]]] VSS ptap]
 
-# MPR and MPGT in units of three fingers, two rows of 3 + 12 units
+# MPR and MPGT in units of three fingers, three rows of 2 + 16 units
 set pr_units [dict create \
     R [list [unit MPR sg13_lv_pmos 3] PR PR VDD] G [list [unit MPGT sg13_lv_pmos 3] Y PR VDD] \
     D [list [unit MPR sg13_lv_pmos]]]
-set mirror_pr_a [group {G G R G G | G G R G G | G G R G G} $pr_units VDD ntap]
-set mirror_pr_b [group {G G R G G | G G R G G | G G R G G} $pr_units VDD ntap]
+set pr_pattern {G G G G | R G G G G | G G G G R | G G G G}
+set mirror_pr_a [group $pr_pattern $pr_units VDD ntap]
+set mirror_pr_b [group $pr_pattern $pr_units VDD ntap]
+set mirror_pr_c [group $pr_pattern $pr_units VDD ntap]
 
 # the trim mirror in two rows, legs 0 and 2 swapped in the second
 set trim_units [dict create \
@@ -600,8 +602,6 @@ set misc_n [list [list tap ptap - VSS] \
     [list mos [single MIN sg13_lv_nmos] EN0B EN0 VSS - MIN0] \
     [list mos [single MIN sg13_lv_nmos] EN1B EN1 VSS - MIN1] \
     [list mos [single MIN sg13_lv_nmos] EN2B EN2 VSS - MIN2] \
-    [list mos [single MR2 sg13_lv_nmos] Y VCAS X - MR2] \
-    [list mos [single MR1 sg13_lv_nmos] X Y VSS - MR1] \
     [list tap ptap - VSS] \
     [list mos [single MOFF sg13_lv_nmos] VBN OFF VSS - MOFF] \
     [list tap ptap - VSS]]
@@ -620,8 +620,8 @@ set resistors [list \
     [list res [resistor RBC rppd] VDD VBC - - RBC]]
 
 load bias_gen
-set bias_nets {IREF PR PT PTS LS0 LS1 LS2 Y X EN0 EN1 EN2 EN0B EN1B EN2B OFF VGT VCAS VBC VBN VDD VSS}
-set rows [list $mirror_n $misc_n $resistors $misc_p $mirror_pr_a $mirror_pr_b $trim_a $trim_b]
+set bias_nets {IREF PR PT PTS LS0 LS1 LS2 Y EN0 EN1 EN2 EN0B EN1B EN2B OFF VGT VCAS VBC VBN VDD VSS}
+set rows [list $mirror_n $misc_n $resistors $misc_p $mirror_pr_a $mirror_pr_b $mirror_pr_c $trim_a $trim_b]
 set top [block $rows 0.0 0.0 $bias_nets]
 array set bias_spine [array get spine]
 
@@ -641,6 +641,28 @@ foreach {n y cy} [list VBC [expr {$top + 1.5}] $cby VBN [expr {$cby + $plate + 2
 stack $spine(VSS) $cby 4 5
 spine_to VSS $cny 5
 set bias_width $spine(right)
+
+# ------------------------------------------------------------------
+# replica: MR1 under its cascode MR2 in M1's and M2's own fingers, with a
+# dummy finger at each side, placed beside gain cell 1 so that MR1 sits next
+# to the M1 it sets
+
+cellname create replica
+set dev(MR1) [single MR1 sg13_lv_nmos]
+set dev(MR1dummy) [unit MR1 sg13_lv_nmos]
+set dev(MR2) [single MR2 sg13_lv_nmos]
+set dev(MR2dummy) [unit MR2 sg13_lv_nmos]
+load replica
+set rows [list \
+    [list [list tap ptap - VSS] [list mos $dev(MR1dummy) VSS VSS VSS - dummyL1] \
+        [list mos $dev(MR1) X Y VSS - MR1] [list mos $dev(MR1dummy) VSS VSS VSS - dummyR1] \
+        [list tap ptap - VSS]] \
+    [list [list tap ptap - VSS] [list mos $dev(MR2dummy) VSS VSS VSS - dummyL2] \
+        [list mos $dev(MR2) Y VCAS X - MR2] [list mos $dev(MR2dummy) VSS VSS VSS - dummyR2] \
+        [list tap ptap - VSS]]]
+block $rows 0.0 0.0 {VSS X Y VCAS}
+array set replica_spine [array get spine]
+set replica_width $spine(right)
 
 # ------------------------------------------------------------------
 # da_core: five columns of gain cell and compensation cell, with the gate
@@ -683,12 +705,22 @@ stack $lane_g $inj_y 6 7
 wire 5 1.0 $gx $inj_y $gx [expr {$comp_y + 0.5}]
 stack $gx [expr {$comp_y + 0.5}] 3 5
 
-# bias generator left of the row, its spines hopping over on metal5 to the buses
-set bx [expr {-$bias_width - 3.0}]
+# the replica left of gain cell 1, and the bias generator left of the
+# replica, its spines hopping over both on metal5 to the buses. The replica's
+# VSS and VCAS spines meet their hops from below, and Y hops from the bias
+# generator's spine to the replica's.
+set rx [expr {-$replica_width - 3.0}]
+set ry 0.0
+place replica replica $rx $ry
+set bx [expr {$rx - $bias_width - 3.0}]
 set by -6.0
 place bias_gen bias $bx $by
 set hops [list VSS 0.5 VCAS $vcas_y]
 foreach {n y} $bus_y {lappend hops $n [expr {$comp_y + $y}]}
+set y_rep [expr {$ry + $replica_spine(Y,lo)}]
+load replica
+array set spine [array get replica_spine]
+foreach {n y} [list VSS 0.5 VCAS $vcas_y Y $y_rep] {spine_to $n [expr {$y - $ry}] 5}
 load bias_gen
 array set spine [array get bias_spine]
 foreach {n y} $hops {
@@ -696,6 +728,9 @@ foreach {n y} $hops {
     spine_to $n $ly 5
     wire 5 0.5 $spine($n) $ly [expr {-1.5 - $bx}] $ly
 }
+set ly [expr {$y_rep - $by}]
+spine_to Y $ly 5
+wire 5 0.5 $spine(Y) $ly [expr {$rx + $replica_spine(Y) - $bx}] $ly
 load da_core
 foreach {n y} $hops {
     stack -1.5 $y 3 5

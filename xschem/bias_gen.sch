@@ -9,12 +9,12 @@ T {The kit model computes as, ad, ps and pd from w and ng, so they are not set h
 Figures are from an operating point of the whole amplifier at tt and code 10 unless a corner or code is named.
 Corners of the bias nodes are from an AC current injected at the node in the same amplifier.} 80 -1020 0 0 0.2 0.2 {}
 T {Replica-line diode, 108 um in
-6 um fingers. MPGT is four of it,
-so a quarter of I_rep flows here
+6 um fingers. MPGT is eight of it,
+so an eighth of I_rep flows here
 (53 uA). Sized with MPGT.} 560 -870 0 0 0.2 0.2 {}
-T {4 x MPR, 209 uA into the replica.
-Both are nine times their first width
-at the same L, so at slow_cold its
+T {8 x MPR, 418 uA into the two replica
+fingers, at the current density it had
+with one finger, so at slow_cold its
 vdss (0.11 V) sits under its 0.19 V
 of Vsd and I_rep follows M1's current
 (187 uA against 188 uA a finger).} 860 -870 0 0 0.2 0.2 {}
@@ -28,7 +28,7 @@ anything under 1.05 V leaves Mt
 without Vds. With CBC and the four
 Mc gates behind Rg, the corner is
 near 100 MHz.} 2500 -870 0 0 0.2 0.2 {}
-T {One 6 um finger of M2 under VCAS,
+T {Two 6 um fingers of M2 under VCAS,
 so MR1 sees the Vds of M1 (0.50 V
 against 0.52 V, and 0.351 V against
 0.357 V at slow_cold). At fast_cold
@@ -46,15 +46,19 @@ four Rg.} 2720 -290 0 0 0.2 0.2 {}
 T {IREF diode, 12.5 uA in each
 2 um finger. MNR and MNT
 copy it.} 220 30 0 0 0.2 0.2 {}
-T {Sets I_rep = 6.25 uA/um x 8 um x 4
-= 200 uA, M1's current a finger, so
-5.6 mA in each gain cell by ratio
+T {Sets I_rep = 6.25 uA/um x 8 um x 8
+= 400 uA, M1's current in two fingers,
+so 5.6 mA in each gain cell by ratio
 (5.89 mA at tt). That is about 7 %
 under the first cut, which lowers M1's
 vdss and M2's Vgs. The width trims I_rep.} 560 30 0 0 0.2 0.2 {}
-T {One 2 um finger of M1 at 1/28
+T {Two 2 um fingers of M1 at 1/14
 of its current, so its Vgs
-(0.83 V) is VGT.} 900 30 0 0 0.2 0.2 {}
+(0.83 V) is VGT. In the layout it
+sits beside gain cell 1 with a
+dummy finger on each side. One
+finger alone had twice the Vt
+mismatch variance.} 900 30 0 0 0.2 0.2 {}
 T {MIP0 to MIP2 and MIN0 to MIN2 invert EN0 to EN2
 for the PMOS leg switches. They switch a static
 trim, so they are small.} 160 660 0 0 0.2 0.2 {}
@@ -301,10 +305,10 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 300 -90 0 0 {name=MN0 w=16u l=2u ng=8 m=1 model=s
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 -90 0 0 {name=MNR w=8u l=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1480 1210 0 0 {name=MNT w=14u l=2u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 -670 0 0 {name=MPR w=108u l=0.5u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 -670 0 0 {name=MPGT w=432u l=0.5u ng=72 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 -670 0 0 {name=MPGT w=864u l=0.5u ng=144 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1460 -560 0 0 {name=RCAS w=1e-6 l=7.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 -210 0 0 {name=MR2 w=6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 -90 0 0 {name=MR1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 -210 0 0 {name=MR2 w=12u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 -90 0 0 {name=MR1 w=4u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 1160 -370 0 0 {name=RGT w=0.5e-6 l=3.27e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 2600 -560 0 0 {name=RBC w=1e-6 l=7.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 2600 -260 0 0 {name=CBC model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}

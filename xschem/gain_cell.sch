@@ -20,7 +20,7 @@ fills the drain tap without padding. Inner pole
 T {56 um in 28 fingers of 2 um, gm 29.1 mS at 1 GHz
 and 27.2 mS at 20 GHz. The gate is 91 fF at 10 GHz
 with its Miller share, held by the 120 fF line taps.
-MR1 in bias_gen copies one 2 um finger.} 530 -125 0 0 0.2 0.2 {}
+MR1 in bias_gen copies two 2 um fingers.} 530 -125 0 0 0.2 0.2 {}
 N 400 -340 400 -230 {lab=D}
 N 400 -340 680 -340 {lab=D}
 N 400 -170 400 -150 {lab=S2}

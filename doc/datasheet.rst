@@ -115,15 +115,15 @@ Trim codes
      - plain distributed amplifier
    * - 01
      - 1 unit
-     - 319 uA
+     - 317 uA
      -
    * - 10
      - 2 units
-     - 595 uA
+     - 594 uA
      - default
    * - 11
      - 2.5 units
-     - 731 uA
+     - 732 uA
      -
 
 The tail currents are from the bias_gen bench (``signoff sim
@@ -281,7 +281,7 @@ signoff/ridgeline.toml``, and one of ``signoff/datasheet/ridgeline.toml`` in
      - overdrive (datasheet run), 10 GHz. See Absolute maximum ratings.
    * - Supply power, code 11
      -
-     - 36.4
+     - 39.8
      -
      - mW
      - E
@@ -475,7 +475,7 @@ Every plot is from the extracted core at code 10 unless stated, made by
 
 .. figure:: da_core_layout.png
 
-   The drawn core, da_core (52,915 um2).
+   The drawn core, da_core (57,103 um2).
 
 What was simulated
 ------------------
@@ -524,5 +524,6 @@ Limitations
   because signoff does not rename its probes inside da_core. On the
   schematic it settles in 8751 ns at most (``signoff sim
   signoff/ridgeline.toml startup --schematic``), and the bias generator with
-  the amplifier's loads (bias_gen bench, schematic, in ``signoff run
-  signoff/ridgeline.toml``) settles in 8852 ns at most.
+  the amplifier's loads and drain feed settles in 8490 ns at most from
+  IREF's arrival (bias_gen bench, schematic, ``signoff sim
+  signoff/ridgeline.toml bias_gen --corner slow_cold``).

@@ -86,6 +86,23 @@ A VCAS replica below VDD starved M1
   tt). VCAS is now VDD through a 2 kohm rppd into
   the gain cells' decoupling, and VBC the same.
 
+The VGT replica was one finger at the far end of the generator
+  MR1 sets every M1 through VGT at 28:1, yet it was a single 2 um finger with
+  no dummies, drawn in the generator's row of small devices about 110 um from
+  gain cell 1. A lone finger of 2 um by 0.13 um has the largest Vt spread of
+  any bias device, and its diffusion edges and neighbours were unlike those of
+  M1's inner fingers. MR1 is now two 2 um fingers with a dummy finger on each
+  side, under MR2 as two 6 um fingers with their own dummies, in a cell of its
+  own beside gain cell 1. MPGT doubled to 864 um, so the replica runs 418 uA
+  at the current density it had (MR1 209 uA a finger against M1's 210 uA at
+  tt, op bench on the schematic). The gain cells keep 5.89 mA at tt,
+  5.25 mA at slow_cold, 5.46 mA at slow_hot and 6.36 mA at fast_cold, as
+  before (gain_cell bench), and in the whole amplifier VGT and M1's current
+  move by less than 0.1 mV and 0.1 uA at every corner (op bench on the
+  schematic, before and after). MR2 keeps its gate on VCAS and still misses
+  its margin by 66 mV at fast_cold. The generator draws 0.67 mA instead of
+  0.47 mA at tt, and da_core grew from 52,915 to 57,103 um2.
+
 Whole amplifier
 ---------------
 
@@ -205,6 +222,62 @@ Block benches that held their nodes
   amplifier's tails sat at 0.35 V (tt) and 0.21 V (slow_cold), and it now
   loads the generator with four real compensation cells and five gain cells.
 
+The power bench averaged before the bias settled
+  The power bench took the supply current from 3.5 to 4 us, where VGT was
+  0.8071 V against 0.8264 V settled and the gain-cell current was still
+  rising (it settles near 5.9 us, bias_gen bench at tt). It read 36.43 mW at
+  tt. The average now runs from 12 to 14 us, past the start-up limit, and
+  the bench prints no supply_mw when the two halves of that window differ by
+  more than 0.5 %. A trial of the same deck with the window at 2 to 4 us
+  differed by 18.5 %, and the row then had no figure. The extracted
+  amplifier now gives 39.80 mW at tt, with the halves 0.0004 % apart
+  (``signoff sim signoff/ridgeline.toml power --corner tt``). 0.24 mW of the
+  rise is the replica's doubled current (the MR1 note under Bias generator).
+  The row is set at tt only. At slow_cold, slow_hot and fast_cold the bench
+  gives 31.82, 32.99 and 47.42 mW, with the halves at most 0.03 % apart
+  (slow_cold). The transient's largest step went from 1 to 5 ns, so the longer run takes
+  about 4 minutes at tt. The same deck with 1 ns steps (13 minutes) gave the
+  same 39.80 mW and a VDD peak after the ramp within 4 uV.
+
+The comp_cell bench biased its cells from ideal sources
+  Each code's cell took its tail bias from an ideal current source at the
+  nominal leg ratio into a copy of the VBN diode, VBC from its own source at
+  VDD, and INJ was held at 0.6 V. So the rows comp_floor, comp_lift and
+  comp_linearity never saw the bias generator, and VBN had none of its
+  decoupling. The bench now runs one bias_gen from a 100 uA IREF with its
+  10 Mohm shunt and steps the codes through the enables as the decoder sets
+  them. The generator carries the amplifier's loads (benches/amp_loads.inc,
+  a copy of ridgeline_da around the cells): both lines with their
+  terminations and decoupling, the five gain cells, and three compensation
+  cells beside the one under test, which sits in cell 2's place. INJ takes
+  VGT through the gate end's rsil and a large capacitor to ground, and SENSE
+  sits 47 mV under VDD, the drain line's DC. At tt and code 10 the cell runs
+  594 uA against 588 uA, Re Gm at 20 GHz is 1.019 mS against 0.956 mS,
+  Re Gm at 2 GHz -0.052 mS against -0.063 mS and Ic/abs(Gm(10 GHz)) 0.91 V
+  against 0.99 V (``signoff sim signoff/ridgeline.toml comp_cell --corner
+  tt``). Most of the change is VBN's decoupling: the old deck with 0.6 pF on
+  VBN gave 1.012 mS and 0.91 V.
+
+The generator's start-up bench ramped IREF with the supply
+  The bias_gen bench ramped IREF together with VDD and fed the gain cells'
+  drains from the supply through an ideal 1.5 ohm, so the row startup_block
+  never saw a late IREF or the drain line's real feed. IREF now arrives
+  1 us after the 100 ns supply ramp, as in the start-up bench. VDD comes
+  through the 1 nH bond wire, and the drains take the drain line's DC path
+  from the 100 nH bias tee and from VDD through the drain termination.
+  Settling is counted from IREF's arrival, and no settle_ns is printed while
+  any watched signal moves more than 0.2 % over the last fifth of the run.
+  The row gives 5517 ns at tt, 8490 ns at slow_cold, 6523 ns at slow_hot
+  and 4181 ns at fast_cold, against 5861, 8858, 6937 and 4484 ns from the
+  supply ramp before (``signoff sim signoff/ridgeline.toml bias_gen --corner
+  C``). The gain-cell current is the last to settle at every corner.
+
+A loop's figure names cannot be tested in ngspice
+  The first cut of the new settling loop compared ``{$signal}_settle_ns`` in
+  an ``if``, and the bias_gen bench stopped with "vector {vgt}_settle_ns is
+  not available". ngspice substitutes ``{$name}`` in ``let`` and ``print``
+  but not in a condition, so the loop now tests a plain vector.
+
 A circuit fault inside the drawn core is not simulated
   Two slips were tried on the sparam bench. Cell 3 sensing D2 in place of D3
   moved the bandwidth by 0.25 GHz at most. Cell 3 with SENSE and INJ swapped
@@ -260,7 +333,10 @@ Layout rule and LVS failures
   S2 as one net a finger until straps joined them, and saw no resistors until
   EXTBlock was added to the GDS. After a reorder of the compensation cell's
   spines, the Cs via stack fell on the VBC spine and shorted VBC to the source
-  in all four cells, which LVS caught.
+  in all four cells, which LVS caught. When MPGT doubled for the two-finger
+  replica, its rows first ran nine units between well taps and broke LU.a in
+  12 places (``signoff run signoff/core.toml``). Each row now has a tap after
+  every four or five units.
 
 The start-up bench on the extraction
   The start-up bench reads the tails through each cell's drain

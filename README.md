@@ -28,9 +28,9 @@ Each gain cell is a common-source NMOS (56 um) under a common-gate cascode (168 
 | Code | Compensation current a cell (tt, comp_cell bench) | Use |
 |---|---|---|
 | 00 | 0 | plain distributed amplifier |
-| 01 | 316 uA | |
-| 10 | 588 uA | default |
-| 11 | 718 uA | |
+| 01 | 317 uA | |
+| 10 | 594 uA | default |
+| 11 | 732 uA | |
 
 ## Results
 
@@ -53,8 +53,8 @@ Every figure below comes from `signoff run signoff/ridgeline.toml` at code 10 un
 | ringing decay after a kick, all codes (dB) | 20 or more (own row) | 60.9 | 59.7 |  | 62.1 | 60.7 |  | 57.8 | 56.7 |  | 63.3 | 62.3 |  |
 | least Vds less vdss, codes 01 to 11 (mV) | 50 or more (own row) | 95.9 | 95.9 |  | **-11.8** | **-11.8** |  | **-55.5** | **-55.5** |  | **-66.1** | **-66.1** |  |
 | start-up, whole amplifier (ns) | 12000 or less (own row) | 5754 | no figure |  | 8751 | no figure |  | 6830 | no figure |  | 4374 | no figure |  |
-| start-up, bias generator with its loads (ns) | 12000 or less (own row) | 5857 |  |  | 8852 |  |  | 6933 |  |  | 4480 |  |  |
-| supply power at code 11 (mW) | 65 or less (tt) | 36.4 | 36.4 |  |  |  |  |  |  |  |  |  |  |
+| start-up, bias generator with its loads (ns) | 12000 or less (own row) | 5517 |  |  | 8490 |  |  | 6523 |  |  | 4181 |  |  |
+| supply power at code 11 (mW) | 65 or less (tt) | 39.8 | 39.8 |  |  |  |  |  |  |  |  |  |  |
 
 Bold figures miss their limit and stand in `signoff/pending`, each with its reason. The extraction does not change an operating point, so the saturation margins are the same in both views. The whole-amplifier start-up bench gives no figure on the extraction because of a limitation of signoff's probe names, and the bias generator's bench stands in (both are in `doc/design_notes.rst`).
 
@@ -69,11 +69,11 @@ The margins of the met binding rows on the extracted view, at their worst corner
 | least K | 1.62 | fast_cold | 0.62 |
 | greatest abs(Delta) | 0.33 | slow_hot | 0.67 |
 | output P1dB | 3.51 dBm | slow_cold | 9.5 dB |
-| supply power | 36.4 mW | tt | 28.6 mW |
+| supply power | 39.8 mW | tt | 25.2 mW |
 
 The 20 mismatch samples at tt (extracted) gave S21 at 1 GHz from 10.38 to 10.91 dB, K from 1.93 to 2.12, abs(Delta) from 0.303 to 0.307 over all four codes, and a bandwidth from 20.01 to 21.06 GHz (own row bw_mismatch). The stretch bandwidth of 22 GHz is missed at tt on the extraction (20.65 GHz) and met on the schematic (22.21 GHz). The stretch output IP3 of +5 dBm is met on the model at tt (14.45 dBm).
 
-The block benches (`make blocks`, schematic, tt) give:
+The block benches (`make blocks`, schematic, tt) give the figures below. The comp_cell and bias_gen benches bias their cells from one bias_gen inside the amplifier's own loads (`benches/amp_loads.inc`), with the trim codes set through the enables one at a time.
 
 | Block | Figure | Value |
 |---|---|---|
@@ -81,12 +81,12 @@ The block benches (`make blocks`, schematic, tt) give:
 | gain_cell | gm at 1 GHz and 20 GHz | 29.1 and 27.2 mS |
 | gain_cell | inner pole | 46 GHz |
 | gain_cell | gate and drain capacitance at 10 GHz | 91.0 and 104.7 fF |
-| comp_cell | real Gm at 20 GHz, codes 00, 01, 10, 11 | 0.13, 0.91, 0.94, 0.93 mS |
-| comp_cell | real Gm at 2 GHz, code 10 | -0.074 mS (the row judges max(Re Gm, 0)) |
-| comp_cell | pole (code 10) | 16.8 GHz |
-| comp_cell | Ic over abs(Gm) at 10 GHz (code 10) | 0.86 V |
-| bias_gen | tail current a cell, codes 01, 10, 11 | 319, 595, 731 uA |
-| bias_gen | own supply current | 0.47 mA |
+| comp_cell | real Gm at 20 GHz, codes 00, 01, 10, 11 | 0.16, 0.95, 1.02, 1.01 mS |
+| comp_cell | real Gm at 2 GHz, code 10 | -0.052 mS (the row judges max(Re Gm, 0)) |
+| comp_cell | pole (code 10) | 17.8 GHz |
+| comp_cell | Ic over abs(Gm) at 10 GHz (code 10) | 0.91 V |
+| bias_gen | tail current a cell, codes 01, 10, 11 | 317, 594, 732 uA |
+| bias_gen | own supply current | 0.67 mA |
 
 ## Stage model
 
@@ -106,7 +106,7 @@ The model bench (`tclsh model/bench.tcl`, run by signoff at each corner) simulat
 
 ## Layout
 
-`layout/da_core.tcl` draws da_core in Magic from the kit's device generators: five gain cells at one pitch and in one orientation with their taps on TopMetal2, four identical compensation cells, the G1 pad and the bias generator, whose mirrors and trim legs are interdigitated with dummies. `make layout` writes `build/layout/da_core.gds`, and `signoff run signoff/core.toml` checks it. It is 52,915 um2, clean in the kit's DRC, and matches its schematic in netgen LVS. The planted layout fault (an open injection capacitor in cell 5) is caught by LVS. `make plots` draws `doc/da_core_layout.png` with `layout/plot.py`.
+`layout/da_core.tcl` draws da_core in Magic from the kit's device generators: five gain cells at one pitch and in one orientation with their taps on TopMetal2, four identical compensation cells, the G1 pad and the bias generator, whose mirrors and trim legs are interdigitated with dummies. The VGT replica (MR1 under MR2, in M1's and M2's fingers with a dummy on each side) sits between the bias generator and gain cell 1, beside the M1 that it sets. `make layout` writes `build/layout/da_core.gds`, and `signoff run signoff/core.toml` checks it. It is 57,103 um2, clean in the kit's DRC, and matches its schematic in netgen LVS. The planted layout fault (an open injection capacitor in cell 5) is caught by LVS. `make plots` draws `doc/da_core_layout.png` with `layout/plot.py`.
 
 ![da_core](doc/da_core_layout.png)
 

@@ -9,7 +9,7 @@ LIBERTY := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 STDCELLS := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-LEAVES := gain_cell comp_cell bias_gen
+LEAVES := gain_cell comp_cell bias_gen term_servo
 BUILD := build
 
 .PHONY: all views netlists decoder stimuli sparam blocks test meas-test signoff pending clean

@@ -341,3 +341,152 @@ Icarus reads a known concatenation as unknown
   In Icarus 13, ``$isunknown`` returned 1 on a concatenation of known bits,
   so the reset test failed on a correct netlist. The test checks its outputs
   with a reduction XOR, which gives x for any unknown or floating bit.
+
+Termination servo
+-----------------
+
+The servo (``xschem/term_servo.sch``) holds each end's RT || MT at a fixed
+multiple of short rppd units. Each channel is a bridge: a replica of the end
+(k = 40 at the gate end, 20 at the drain end) in series with its rppd
+reference, so one current flows through both and no mirror sets the ratio,
+with an rppd divider across the pair. An OTA drives MT's gate and the
+replica's gate (VREPG or VREPD, tied to VTRIMG or VTRIMD in da_core) until
+the replica's foot meets the divider tap. Unless a note says otherwise, the
+figures are from the term_servo bench (``signoff sim signoff/ridgeline.toml
+term_servo --corner C``; ff, 1.08 V, 85 C is ``signoff sim
+signoff/crossings/ridgeline.toml term_servo --corner fast_hot_low``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 14
+
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - ff, 1.08 V, 85 C
+   * - term_g_ohm, term_d_ohm
+     - 49.50, 49.22
+     - 53.24, 53.32
+     - 52.12, 52.38
+     - 47.42, 46.63
+     - 48.63, 48.66
+   * - vtrimg_v, vtrimd_v
+     - 0.273, 0.475
+     - 0.291, 0.354
+     - 0.195, 0.141
+     - 0.468, 0.872
+     - 0.241, 0.351
+   * - ugf_g_hz, pm_g_deg
+     - 0.82 M, 89.8
+     - 0.50 M, 101.8
+     - 0.26 M, 83.1
+     - 0.42 M, 96.6
+     - 0.55 M, 81.5
+   * - ugf_d_hz, pm_d_deg
+     - 0.38 M, 97.9
+     - 0.52 M, 106.0
+     - 0.17 M, 82.4
+     - 0.22 M, 96.2
+     - 0.27 M, 91.1
+   * - servo_ua
+     - 238.9
+     - 189.0
+     - 190.7
+     - 299.2
+     - 227.0
+   * - servo_settle_ns
+     - 4233
+     - 6392
+     - 6885
+     - 3322
+     - 4086
+
+vgt_shift_mv stays under 0.002 mV at every corner, because VGT only meets
+the gate of MF2.
+
+A replica hung from VGT read high
+  With its source on VGT, as MT's is, a 70 mV drop put the middle of the
+  replica's channel 35 mV under VGT, while MT carries no DC. At the same
+  VTRIMG the replica read 7 to 9 % above the end at tt and slow_hot (a DC
+  sweep of the replica beside term_end, in a flat copy of the netlist). The
+  bridge is now centred on VGT. The buffer holds the divider tap MIDG, which
+  is the replica's mid-point at balance, at VGT, so the middle of the channel
+  sees MT's Vsg. The replica then reads within 1 % of the end at the drops it
+  runs at, 65 mV at slow_cold to 130 mV at tt.
+
+The drain replica at the end's current density read 3 % low
+  MT at the drain end carries the drain line's 0.95 mA, so its resistance at
+  1 GHz is the small-signal one at 47 mV of Vds, while the replica is judged
+  by its large-signal drop. At 47.5 uA (0.95 mA over k) the replica read
+  3.3 % under the end at tt and slow_hot (same sweep). A triode device's
+  drop over its current equals its small-signal resistance at half that drop,
+  so the drain leg runs at twice the density, 95 uA, and the replica reads
+  within 0.4 %.
+
+No MOS fits between VDD and the gate bridge
+  VDD less VGT is 0.19 V at slow_cold and 0.21 V at slow_hot, and the bridge
+  top sits half a replica drop higher. A PMOS source there had no room over
+  its vdss, which is 0.12 to 0.16 V even in weak inversion. The bridge is fed
+  from VDD through RFEED (4.4 kOhm of rppd) and its current is set at the
+  foot by MLG, which the buffer drives. The leg current then follows VDD less
+  VGT, 33 uA at slow_cold and 111 uA at fast_cold. The bridge does not mind,
+  because the ratio alone sets the target.
+
+The OTA pairs lost their Vds near VDD
+  Both OTAs compare nodes 0.19 to 0.25 V under VDD, so each starts with a
+  pair on rppd loads of 0.24 V drop. In the first sizing the second pair
+  (8/4 um on an 8/4 um PMOS mirror) kept only 0.09 to 0.13 V of Vds, and the
+  drain channel's first pair, which then compared at the replica's foot
+  0.1 V under VDD, had 40 mV less than its vdss at slow_hot (operating
+  points of a flat copy). The second pair is now 16/4 um on a 64/2 um mirror
+  in weak inversion, the first pair 40/5 um for more Vgs, and the drain
+  reference has five replicas with the comparison at QD10, one replica
+  further down, which keeps two thirds of the bridge signal. The least
+  margin over vdss at the four corners is now 65 mV (MF1 and MF2 at
+  slow_hot). At ff, 1.08 V, 85 C the drain channel's DM1 and DM2 keep only
+  28 mV, which is still open.
+
+A shifted-mirror buffer had a gain near 10
+  The first VGT buffer was one NMOS pair on a PMOS mirror whose gate sat
+  0.16 V under its drain, through an rhigh and an IREF sink, so the pair kept
+  its Vds. The shift currents loaded the output, the gain was 8 to 22, and
+  MIDG sat 3 to 9 mV under VGT at slow_hot (flat copy). Each millivolt moves
+  the gate end about 0.2 %. The buffer now has a resistor-loaded preamp and
+  a second pair on a PMOS mirror that drives MF8, which is mirrored into
+  MLG, and MIDG stays within 0.6 mV of VGT. Its loop gain from FX to MIDG is
+  near 3, so it needs CF (14.6 pF) with RFZ's zero near 10 MHz for a phase
+  margin of 79 degrees or more (AC runs of a flat copy with the loop broken
+  at FX).
+
+The gate loop dropped to 58 degrees
+  When GM8 came down to GM6's size for GM3's Vds, the output pole (GM8's gm
+  over VTRIMG's load) fell, and the gate loop had 58 degrees at 1.04 MHz at
+  tt (flat copy, loop broken at VREPG). GCC went from 5.4 to 7.3 pF and GRZ
+  from 12 to 24 kOhm, which puts the zero in the left half-plane. The table
+  above has the result.
+
+A second servo for the loop gain slowed the bench
+  A second instance with both loops broken kept the start-up transient
+  running for over four minutes at slow_cold, against 42 s without it. The
+  bench now breaks the loops in its one instance behind 1 GH and 1 F and
+  closes them with ``alter`` before the transient.
+
+The servo error misses 1.5 % at 3 sigma
+  Twenty mismatch samples at slow_hot give a sigma of 0.62 ohm at the gate
+  end and 0.77 ohm at the drain end, 3.5 % and 4.4 % at 3 sigma. Every
+  sample stays between 51.4 and 54.3 ohm. The run is the signoff-assembled
+  slow_hot deck run by hand with mos_ss_mismatch and res_wcs_mismatch,
+  setseed 1 to 20, op and the two 1 GHz points. Shifting one device's delvto
+  by 1 mV in a flat copy gives the shares at the gate end: the replica's one
+  1.5 um finger (5 mV of sigma at 0.19 % a millivolt, about 1 %), the OTA
+  pair (0.39 mV on 67 mV of replica drop at 2 % a millivolt, 0.8 %), the
+  buffer (2.3 mV at 0.2 % a millivolt, 0.5 %), and MT's own threshold and
+  length mismatch, which no replica sees. A larger replica needs a smaller
+  k, which doubles the leg current for each halving, and a larger bridge
+  signal needs more current too, so neither fits the 0.3 mA budget.
+  Note that the kit's mismatch library draws each resistor's sheet deviation
+  as gauss(1, 1, 1), with a mean of one sigma, so the samples' mean sits
+  1.0 to 1.6 % above the plain corner (one sigma of a short rppd unit is
+  1.5 %). The spread above is taken about the samples' mean.

@@ -367,41 +367,47 @@ signoff/crossings/ridgeline.toml term_servo --corner fast_hot_low``).
      - fast_cold
      - ff, 1.08 V, 85 C
    * - term_g_ohm, term_d_ohm
-     - 49.50, 49.22
-     - 53.24, 53.32
-     - 52.12, 52.38
-     - 47.42, 46.63
-     - 48.63, 48.66
+     - 49.50, 49.18
+     - 53.24, 53.34
+     - 52.13, 52.55
+     - 47.42, 46.51
+     - 48.63, 48.64
    * - vtrimg_v, vtrimd_v
      - 0.273, 0.475
      - 0.291, 0.354
-     - 0.195, 0.141
-     - 0.468, 0.872
-     - 0.241, 0.351
+     - 0.195, 0.144
+     - 0.468, 0.867
+     - 0.241, 0.350
    * - ugf_g_hz, pm_g_deg
      - 0.82 M, 89.8
      - 0.50 M, 101.8
-     - 0.26 M, 83.1
+     - 0.26 M, 83.2
      - 0.42 M, 96.6
-     - 0.55 M, 81.5
+     - 0.55 M, 81.6
    * - ugf_d_hz, pm_d_deg
-     - 0.38 M, 97.9
-     - 0.52 M, 106.0
-     - 0.17 M, 82.4
-     - 0.22 M, 96.2
-     - 0.27 M, 91.1
+     - 0.25 M, 95.3
+     - 0.32 M, 100.8
+     - 0.11 M, 86.8
+     - 0.16 M, 94.7
+     - 0.18 M, 91.2
    * - servo_ua
-     - 238.9
-     - 189.0
-     - 190.7
-     - 299.2
-     - 227.0
+     - 238.7
+     - 188.8
+     - 190.5
+     - 299.0
+     - 226.8
+   * - sat_margin_mv
+     - 76.8
+     - 68.7
+     - 65.1
+     - 66.6
+     - 50.4
    * - servo_settle_ns
-     - 4233
-     - 6392
-     - 6885
-     - 3322
-     - 4086
+     - 4449
+     - 6637
+     - 7519
+     - 3587
+     - 4379
 
 vgt_shift_mv stays under 0.002 mV at every corner, because VGT only meets
 the gate of MF2.
@@ -441,12 +447,13 @@ The OTA pairs lost their Vds near VDD
   drain channel's first pair, which then compared at the replica's foot
   0.1 V under VDD, had 40 mV less than its vdss at slow_hot (operating
   points of a flat copy). The second pair is now 16/4 um on a 64/2 um mirror
-  in weak inversion, the first pair 40/5 um for more Vgs, and the drain
-  reference has five replicas with the comparison at QD10, one replica
-  further down, which keeps two thirds of the bridge signal. The least
-  margin over vdss at the four corners is now 65 mV (MF1 and MF2 at
-  slow_hot). At ff, 1.08 V, 85 C the drain channel's DM1 and DM2 keep only
-  28 mV, which is still open.
+  in weak inversion, and the drain reference has five replicas with the
+  comparison at QD10, one replica further down, which keeps two thirds of
+  the bridge signal. At ff, 1.08 V, 85 C the drain channel's first pair at
+  40/5 um still kept only 28 mV, and the buffer's second pair at 2/4 um
+  35 mV. DM1 and DM2 are now 20/10 um and MF3 and MF4 2/8 um, the same areas
+  with more Vgs, and the least margin is 65 mV at the four corners and
+  50 mV at the crossing (sat_margin_mv).
 
 A shifted-mirror buffer had a gain near 10
   The first VGT buffer was one NMOS pair on a PMOS mirror whose gate sat
@@ -457,8 +464,8 @@ A shifted-mirror buffer had a gain near 10
   a second pair on a PMOS mirror that drives MF8, which is mirrored into
   MLG, and MIDG stays within 0.6 mV of VGT. Its loop gain from FX to MIDG is
   near 3, so it needs CF (14.6 pF) with RFZ's zero near 10 MHz for a phase
-  margin of 79 degrees or more (AC runs of a flat copy with the loop broken
-  at FX).
+  margin of 75 degrees or more at 0.9 to 4.4 MHz (AC runs of a flat copy
+  with the loop broken at FX).
 
 The gate loop dropped to 58 degrees
   When GM8 came down to GM6's size for GM3's Vds, the output pole (GM8's gm
@@ -475,8 +482,8 @@ A second servo for the loop gain slowed the bench
 
 The servo error misses 1.5 % at 3 sigma
   Twenty mismatch samples at slow_hot give a sigma of 0.62 ohm at the gate
-  end and 0.77 ohm at the drain end, 3.5 % and 4.4 % at 3 sigma. Every
-  sample stays between 51.4 and 54.3 ohm. The run is the signoff-assembled
+  end and 0.78 ohm at the drain end, 3.5 % and 4.4 % at 3 sigma. Every
+  sample stays between 51.4 and 54.4 ohm. The run is the signoff-assembled
   slow_hot deck run by hand with mos_ss_mismatch and res_wcs_mismatch,
   setseed 1 to 20, op and the two 1 GHz points. Shifting one device's delvto
   by 1 mV in a flat copy gives the shares at the gate end: the replica's one

@@ -8,11 +8,12 @@ T {gate channel bridge, its replica centred on VGT} 600 -1420 0 0 0.3 0.3 {}
 T {VGT buffer: holds MIDG, the replica mid-point, at VGT through the gate leg sink} 1900 -1420 0 0 0.3 0.3 {}
 T {gate channel OTA: resistor-loaded preamp, second pair, common-source output} 3800 -1420 0 0 0.3 0.3 {}
 T {drain channel bridge, from VDD like MT} 5800 -1420 0 0 0.3 0.3 {}
-T {drain channel OTA, the same as the gate channel} 7100 -1420 0 0 0.3 0.3 {}
+T {drain channel OTA, as the gate channel but for its input pair} 7100 -1420 0 0 0.3 0.3 {}
 T {termination servo} 80 -2000 0 0 0.2 0.2 {}
 T {The kit model computes as, ad, ps and pd from w and ng, so they are not set here. Figures are from the
-term_servo bench at tt unless a corner is named. Margins are Vds over vdss from an operating point of the same
-bench.} 80 -1960 0 0 0.2 0.2 {}
+term_servo bench at tt unless a corner is named. A device's margin is its Vds over vdss in an operating point
+of the same circuit with the amplifier's loads on the bias generator. The bench prints the least of them as
+sat_margin_mv.} 80 -1960 0 0 0.2 0.2 {}
 T {RFEED: 4.4 kOhm of rppd from VDD. The bridge
 top TG sits half a replica drop over VGT,
 0.16 V under VDD at slow_cold, where no MOS
@@ -23,11 +24,11 @@ T {RTG and MRG: the gate end's replica at k =
 40, forty RT units with one 1.5 um finger of
 MT across them (MT's 60 um over 40). Forty
 is the most that keeps MT's finger. The
-nwell is on MIDG, as MT's is on VGT.} 600 300 0 0 0.2 0.2 {}
+nwell is on MIDG, as MT's is on VGT.} 600 324 0 0 0.2 0.2 {}
 T {RRG: the reference, forty short rppd units
 of 99.7 Ohm, twice the replica. Their head
 resistance sets the 0.947 to 1.075 spread of
-the target.} 600 500 0 0 0.2 0.2 {}
+the target.} 600 534 0 0 0.2 0.2 {}
 T {RVG1 to RVG6: 10 kOhm segments across the
 bridge (6 uA). MIDG after the first is the
 replica's mid-point at balance, so MRG sees
@@ -38,7 +39,7 @@ which puts the target at 40 x 49.5 Ohm
 instead of 40 x 49.85 Ohm.} 1000 80 0 0 0.2 0.2 {}
 T {MLG: 8 x MF9, wide for a low vdss. At
 fast_cold the 189 mV replica drop leaves CG
-at 0.31 V and MLG 140 mV over vdss.} 1000 360 0 0 0.2 0.2 {}
+at 0.31 V and MLG 140 mV over vdss.} 1000 392 0 0 0.2 0.2 {}
 T {MF1, MF2: 20/2 um pair at 6.3 uA. VGT only
 drives this gate, so it moves by under 0.01
 mV, and MIDG stays within 0.6 mV of VGT at
@@ -46,24 +47,24 @@ every corner.} 1900 80 0 0 0.2 0.2 {}
 T {RF1, RF2: 42 kOhm of rhigh, 0.29 V of drop,
 as much as the inputs 0.19 V under VDD
 allow. MF1 and MF2 keep 65 mV over vdss at
-slow_hot.} 1900 260 0 0 0.2 0.2 {}
+slow_hot.} 1900 256 0 0 0.2 0.2 {}
 T {MF0: two IREF units (12.5 uA). MF5: a 0.25
 um unit (1.6 uA), so that the second pair's
 low gm keeps the buffer loop's unity gain at
-1.2 to 5.7 MHz with CF.} 1900 440 0 0 0.2 0.2 {}
-T {MF3, MF4: 2/4 um for a Vgs of 0.36 V, which
-leaves them 85 mV over vdss at tt and 70 mV
-at slow_hot. MF6, MF7: 4/2 um, the unit of
-MF8.} 2300 80 0 0 0.2 0.2 {}
+0.9 to 4.4 MHz with CF.} 1900 432 0 0 0.2 0.2 {}
+T {MF3, MF4: 2/8 um for a Vgs of 0.39 V, which
+leaves them 93 mV over vdss at tt and 50 mV
+at ff, 1.08 V, 85 C (35 mV at 2/4 um). MF6,
+MF7: 4/2 um, the unit of MF8.} 2300 80 0 0 0.2 0.2 {}
 T {MF8: 10 x MF6 at the same length, 7 uA at
 tt, so FX balances near FD1 over the leg
 current's range. MF9: the diode for MLG, an
-eighth of it.} 2300 260 0 0 0.2 0.2 {}
+eighth of it.} 2300 256 0 0 0.2 0.2 {}
 T {CF: 14.6 pF, the buffer loop's dominant
 pole. RFZ: 1.1 kOhm, a zero near 10 MHz.
-Phase margin 79 degrees or more at the four
+Phase margin 75 degrees or more at the four
 corners, from an AC run of a netlist copy
-with the loop broken at FX.} 2300 440 0 0 0.2 0.2 {}
+with the loop broken at FX.} 2300 432 0 0 0.2 0.2 {}
 T {GM1, GM2: 40/5 um, 200 um2 each for offset,
 at 6.2 uA. At slow_hot the replica drops
 only 67 mV and two thirds of its change
@@ -73,9 +74,9 @@ T {GR1, GR2: 39 kOhm of rppd, 0.24 V of drop
 and a preamp gain of 3.9 (slow_hot) to 5.2
 (slow_cold). More drop takes the drain
 channel's pair, whose inputs sit 0.19 V
-under VDD, out of saturation.} 3800 280 0 0 0.2 0.2 {}
+under VDD, out of saturation.} 3800 290 0 0 0.2 0.2 {}
 T {GM0: two IREF units (12.5 uA). GM5: one
-(6.25 uA).} 3800 460 0 0 0.2 0.2 {}
+(6.25 uA).} 3800 500 0 0 0.2 0.2 {}
 T {GM3, GM4: 16/4 um (64 um2), their offset
 divided by the preamp gain. GM6, GM7: 64/2
 um in weak inversion, whose Vsg of 0.35 V
@@ -84,7 +85,7 @@ T {GM8: the same as GM6, so GX balances at GD1.
 GRY: 100 kOhm of rhigh to VSS, 2.5 uA at tt.
 A resistor, not a MOS sink, lets VTRIMG
 reach 0 V (MT fully on) with no device out
-of saturation.} 4250 280 0 0 0.2 0.2 {}
+of saturation.} 4250 256 0 0 0.2 0.2 {}
 T {GCC: 7.3 pF Miller cap. GRZ: 24 kOhm of
 rhigh, which puts the zero in the left half-
 plane. The loop's unity gain is 0.26 to 0.82
@@ -92,7 +93,7 @@ MHz at the four corners, phase margin 83
 degrees or more.} 4700 80 0 0 0.2 0.2 {}
 T {GCY: 1.9 pF on VTRIMG, which holds MT's gate
 still against the line's RF that its Cgd
-couples in.} 4700 280 0 0 0.2 0.2 {}
+couples in.} 4700 290 0 0 0.2 0.2 {}
 T {RTD and MRD: the drain end's replica at k =
 20, twenty RT units with one 1.5 um finger
 (MT's 30 um over 20), nwell on VDD like MT.
@@ -104,15 +105,19 @@ T {RRD: the reference, fifty short rppd units,
 five replicas. It is compared at QD10, one
 replica down, where the OTA's inputs sit
 0.19 V under VDD and two thirds of the
-bridge signal remain.} 5800 340 0 0 0.2 0.2 {}
+bridge signal remain.} 5800 358 0 0 0.2 0.2 {}
 T {RVD1 to RVD3: 25 kOhm segments (7.6 uA).
 RVD1 is 0.35 % short, which puts the target
 at 20 x 49.5 Ohm.} 6250 80 0 0 0.2 0.2 {}
 T {MSD: the same as MN0 in bias_gen, 103 uA, of
-which 95 uA flow through the replica.} 6250 220 0 0 0.2 0.2 {}
-T {DM1 to DRZ: the same as the gate channel's
-OTA. DM1 and DM2 keep 80 mV over vdss at
-slow_hot and 28 mV at ff, 1.08 V, 85 C.} 7100 80 0 0 0.2 0.2 {}
+which 95 uA flow through the replica.} 6250 222 0 0 0.2 0.2 {}
+T {DM1, DM2: 20/10 um, the same 200 um2 as GM1
+and GM2 but with about 70 mV more Vgs,
+because their inputs sit 0.19 V under VDD.
+At 40/5 um they kept 28 mV over vdss at ff,
+1.08 V, 85 C, at 20/10 um 70 mV.} 7100 80 0 0 0.2 0.2 {}
+T {DM0 to DRZ otherwise: the same as the gate
+channel's OTA.} 7100 290 0 0 0.2 0.2 {}
 N 600 -1300 1700 -1300 {lab=VDD}
 N 600 0 1700 0 {lab=VSS}
 N 1000 -1300 1000 -1200 {lab=VDD}
@@ -398,8 +403,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -1100 0 0 {name=MF6 w=4u l=2u ng=1 m=1 model
 C {sg13g2_pr/sg13_lv_pmos.sym} 3060 -1100 0 1 {name=MF7 w=4u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2760 -1100 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} 3000 -1100 0 0 {name=l38 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -560 0 0 {name=MF3 w=2u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3060 -560 0 1 {name=MF4 w=2u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -560 0 0 {name=MF3 w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3060 -560 0 1 {name=MF4 w=2u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2760 -560 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 3000 -560 0 0 {name=l40 lab=VSS}
 C {lab_wire.sym} 2720 -900 0 0 {name=l41 lab=FD1}
@@ -495,8 +500,8 @@ C {lab_pin.sym} 7100 -1300 0 0 {name=l102 lab=VDD}
 C {lab_pin.sym} 7100 0 0 0 {name=l103 lab=VSS}
 C {sg13g2_pr/rppd.sym} 7300 -1100 0 0 {name=DR1 w=1e-6 l=150e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 7620 -1100 0 0 {name=DR2 w=1e-6 l=150e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7280 -560 0 0 {name=DM1 w=40u l=5u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7640 -560 0 1 {name=DM2 w=40u l=5u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7280 -560 0 0 {name=DM1 w=20u l=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7640 -560 0 1 {name=DM2 w=20u l=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_wire.sym} 7300 -800 0 0 {name=l104 lab=DP1}
 C {lab_wire.sym} 7620 -800 0 0 {name=l105 lab=DP2}
 C {lab_pin.sym} 7260 -560 0 0 {name=l106 lab=QD10}

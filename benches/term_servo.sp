@@ -55,8 +55,8 @@ let vtrimd_v = v(vtrimd)
 let servo_ua = i(vservo)*1e6
 print vgt_v vgt_shift_mv vtrimg_v vtrimd_v servo_ua
 
-* least Vds over vdss of the servo's biased MOS; the replica PMOS run in
-* triode by design
+* least Vds over vdss of the servo's biased MOS, leaving out the replica
+* PMOS, which run in triode
 let sat_margin_mv = 1e3
 foreach dev gm0 gm1 gm2 gm3 gm4 gm5 dm0 dm1 dm2 dm3 dm4 dm5 mf0 mf1 mf2 mf3 mf4 mf5 mf9 mlg msd
   let margin = (abs(@n.xservo.x{$dev}.nsg13_lv_nmos[vds]) - abs(@n.xservo.x{$dev}.nsg13_lv_nmos[vdss]))*1e3

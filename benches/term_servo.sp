@@ -17,8 +17,8 @@ XCvgt5 VGT VSS cap_cmim w=70e-6 l=70e-6 m=1
 XCvgt6 VGT VSS cap_cmim w=70e-6 l=70e-6 m=1
 XCvgt7 VGT VSS cap_cmim w=70e-6 l=70e-6 m=1
 XCvgt8 VGT VSS cap_cmim w=70e-6 l=70e-6 m=1
-Xtermg GATE_END VGT VTRIMG VSS term_end wmt=60u ngmt=40
-Xtermd DRAIN_END SUPPLY VTRIMD VSS term_end wmt=30u ngmt=20
+Xtermg GATE_END VGT VTRIMG VSS term_gate
+Xtermd DRAIN_END SUPPLY VTRIMD VSS term_drain
 Idrain DRAIN_END VSS dc 0.95m pwl(0 0 100n 0.95m)
 .ends
 

@@ -19,7 +19,7 @@ array set size {
 
     bias.MN0   {16 2 8}
     bias.MNR   {8 2 4}
-    bias.MNT   {14 2 7}
+    bias.MNT   {8 2 4}
     bias.MPR   {108 0.5 18}
     bias.MPGT  {864 0.5 144}
     bias.MPT   {64 2 16}
@@ -567,7 +567,7 @@ proc group {pattern units rail tap} {
     lappend row [list mos [lindex [dict get $units D] 0] $rail $rail $rail - dummyR] [list tap $tap - $rail]
     return $row
 }
-set mirror_n [group {A T R A T T A R A | T | A R A T T A R T A} [dict create \
+set mirror_n [group {A T R A T A R A | A R A T A R T A} [dict create \
     A [list [unit MN0 sg13_lv_nmos] IREF IREF VSS] R [list [unit MNR sg13_lv_nmos] PR IREF VSS] \
     T [list [unit MNT sg13_lv_nmos] PT IREF VSS] D [list [unit MN0 sg13_lv_nmos]]] VSS ptap]
 

@@ -8,6 +8,8 @@ namespace eval op {
     variable least_current 1e-6
     variable switch_share 0.95
     variable codes {01 10 11}
+    # the RF model (rfmode=1) is the NQS build of PSP
+    variable kinds {PSP103VA PSPNQS103VA}
 }
 
 # list of {code name vds vdss vgs ids}, one a device, from ngspice's show tables
@@ -26,7 +28,7 @@ proc op::devices {text} {
         if {[regexp {^(\S+): A simulator independent device} $line -> kind]} {
             continue
         }
-        if {![string match "device *" $line] || $kind ne "PSP103VA"} {
+        if {![string match "device *" $line] || $kind ni $op::kinds} {
             continue
         }
         if {$code eq ""} {

@@ -565,7 +565,7 @@ proc bench::parameters {blocks swing wires} {
     set values [log_values [file join $blocks run.log]]
     set p [dict create]
     foreach name {gain_ibias_ma gain_vgate_v gain_vinner_v gain_vdrain_v gain_vcas_v gain_ginner_ms gain_gmcas_ms gain_gcas_ms gain_gdscas_ms gain_cgscas_ff gain_cgdcas_ff
-                  bias_iref_v bias_rgt_kohm bias_rcas_kohm
+                  bias_iref_v bias_rgt_kohm bias_rcas_kohm servo_vtrimg_v servo_vtrimd_v
                   comp_cc1_ff comp_rg_ohm comp_cc2_ff comp_rd_ohm comp_rs_ohm comp_cs_ff comp_cgd_ff comp_cdrain_ff comp_csense_ff} {
         dict set p $name [value $values $name]
     }
@@ -646,7 +646,9 @@ proc bench::model_cards {p wires vdd cards} {
         vgt0 [dict get $p gain_vgate_v] \
         rgt [expr {[dict get $p bias_rgt_kohm] * 1e3}] \
         vcas0 [dict get $p gain_vcas_v] \
-        rcas [expr {[dict get $p bias_rcas_kohm] * 1e3}]]
+        rcas [expr {[dict get $p bias_rcas_kohm] * 1e3}] \
+        vtrimg0 [dict get $p servo_vtrimg_v] \
+        vtrimd0 [dict get $p servo_vtrimd_v]]
 
     set lines [list "* model parameters at [setting SIGNOFF_CORNER], from the block runs and the extracted core"]
     set models {}
@@ -671,7 +673,7 @@ proc bench::model_cards {p wires vdd cards} {
 
 proc bench::print_parameters {p wires} {
     foreach name [lsort [dict keys $p]] {
-        if {[regexp {^(gain|comp|bias)_} $name]} {
+        if {[regexp {^(gain|comp|bias|servo)_} $name]} {
             figure $name [dict get $p $name] %.5g
         }
     }
@@ -831,7 +833,7 @@ proc bench::main {} {
     set taps_transistor [read_text [file join $root model taps.sp]]
     set taps_model [string map {" da_core\n" " model_core\n"} $taps_transistor]
 
-    set blocks [folder blocks [list $header $netlist] blocks.sp [read_text [file join $root model blocks.sp]]]
+    set blocks [folder blocks [list $header $netlist [file join $root netlist term_end.spice]] blocks.sp [read_text [file join $root model blocks.sp]]]
     set swing [folder swing [list $header $netlist] swing.sp [read_text [file join $root model swing.sp]]]
     set transistor_taps [folder transistor_taps [list $header $netlist] taps.sp $taps_transistor]
     set model_taps [folder model_taps [list $header [file join $dir model_params.spice] $core] taps.sp $taps_model]

@@ -83,6 +83,18 @@ Xbias vgt vcas vbc vbn VDD VSS trim_bias t1=1 t0=0
 Iload vcas VSS 1u
 .ends
 
+* termination servo on its own bias generator, both ends at the amplifier's
+* DC: the gate end on VGT and the drain end carrying the drain line's 0.95 mA
+.subckt servo_run VDD VSS
+Iref VDD iref 100u
+Xbias iref VDD VDD VSS VSS vgt vcas vbc vbn VDD VSS bias_gen
+XCvgt vgt VSS cap_cmim w=70e-6 l=70e-6 m=8
+Xservo iref vgt vtrimg vtrimd vtrimg vtrimd VDD VSS term_servo
+Xgate gate_end vgt vtrimg VSS term_gate
+Xdrain drain_end VDD vtrimd VSS term_drain
+Idrain drain_end VSS 0.95m
+.ends
+
 Vsupply vdd 0 {vdd}
 Xload vdd 0 bias_load
 Xcasload vdd 0 cas_load
@@ -94,6 +106,7 @@ Xc00 vdd 0 comp_run t1=0 t0=0
 Xc01 vdd 0 comp_run t1=0 t0=1
 Xc10 vdd 0 comp_run t1=1 t0=0
 Xc11 vdd 0 comp_run t1=1 t0=1
+Xservo vdd 0 servo_run
 
 .control
 * bias
@@ -112,6 +125,9 @@ let gain_gcas_ms = (@n.xgate.xdut.xm2.nsg13_lv_nmos[gm] + @n.xgate.xdut.xm2.nsg1
 let gain_gdscas_ms = @n.xgate.xdut.xm2.nsg13_lv_nmos[gds]*1e3
 let gain_cgscas_ff = (@n.xgate.xdut.xm2.nsg13_lv_nmos[cgs] + @n.xgate.xdut.xm2.nsg13_lv_nmos[cgsol])*1e15
 let gain_cgdcas_ff = (@n.xgate.xdut.xm2.nsg13_lv_nmos[cgd] + @n.xgate.xdut.xm2.nsg13_lv_nmos[cgdol])*1e15
+let servo_vtrimg_v = v(xservo.vtrimg)
+let servo_vtrimd_v = v(xservo.vtrimd)
+print servo_vtrimg_v servo_vtrimd_v
 print gain_ibias_ma gain_vgate_v gain_vinner_v gain_vdrain_v gain_vcas_v bias_iref_v bias_rgt_kohm bias_rcas_kohm
 print gain_ginner_ms gain_gmcas_ms gain_gcas_ms gain_gdscas_ms gain_cgscas_ff gain_cgdcas_ff
 

@@ -2,7 +2,7 @@
 * The .model cards gain_stage1 to gain_stage5, comp_stage and bias_stage and
 * the wire_* parameters are written for each corner from the block runs and
 * the extracted core.
-.subckt model_core G1 G2 G3 G4 G5 D1 D2 D3 D4 D5 IREF EN0 EN1 EN2 OFF VGT VDD VSS
+.subckt model_core G1 G2 G3 G4 G5 D1 D2 D3 D4 D5 IREF EN0 EN1 EN2 OFF VGT VTRIMG VTRIMD VDD VSS
 
 * gain stages; Xk is the cascode's inner node, VCAS the cascodes' gate
 Ngain1 G1 D1 X1 VCAS VSS gain_stage1
@@ -18,7 +18,7 @@ Ncomp4 D4 G4 VSS EN0 EN1 EN2 comp_stage
 Ncomp5 D5 G5 VSS EN0 EN1 EN2 comp_stage
 
 * bias
-Nbias IREF VGT VCAS VSS bias_stage
+Nbias IREF VGT VCAS VTRIMG VTRIMD VSS bias_stage
 
 * tap padding as drawn
 XpadG1 G1 VSS cap_cmim w=3.0e-6 l=3.0e-6 m=1

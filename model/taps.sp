@@ -46,7 +46,7 @@ Ld5 line d5 1u
 Cd5 pd5 d5 1u
 Vd5 pd5 0 dc 0 ac 0
 
-Xcore g1 g2 g3 g4 g5 d1 d2 d3 d4 d5 iref en0 en1 en2 off vgt vdd 0 da_core
+Xcore g1 g2 g3 g4 g5 d1 d2 d3 d4 d5 iref en0 en1 en2 off vgt vtrimg vtrimd vdd 0 da_core
 
 .control
 set wr_singlescale

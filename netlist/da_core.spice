@@ -1,6 +1,6 @@
 * da_core: the drawn row of five gain cells, four compensation cells, the
-* tap padding and the bias generator
-.subckt da_core G1 G2 G3 G4 G5 D1 D2 D3 D4 D5 IREF EN0 EN1 EN2 OFF VGT VDD VSS
+* tap padding, the bias generator and the termination servo
+.subckt da_core G1 G2 G3 G4 G5 D1 D2 D3 D4 D5 IREF EN0 EN1 EN2 OFF VGT VTRIMG VTRIMD VDD VSS
 
 * gain cells
 Xgain1 G1 D1 VCAS VSS gain_cell
@@ -17,6 +17,9 @@ Xcomp5 D5 G5 VBC VBN VDD VSS comp_cell
 
 * bias
 Xbias IREF EN0 EN1 EN2 OFF VGT VCAS VBC VBN VDD VSS bias_gen
+
+* termination servo, each replica's gate on its own trim line
+Xservo IREF VGT VTRIMG VTRIMD VTRIMG VTRIMD VDD VSS term_servo
 
 * tap padding to 120 fF at 10 GHz
 * Gate taps hold M1 (92 fF), the INJ load of a compensation cell (12 fF at

@@ -3,6 +3,7 @@
 .include coil.spice
 .include mderived_end.spice
 .include da_core.spice
+.include term_end.spice
 .include ../build/decoder/trim_decoder.spice
 
 .subckt ridgeline_da IN OUT IREF TRIM0 TRIM1 VDD VSS
@@ -20,8 +21,8 @@ XLg12 G1 G2 coil l=300p
 XLg23 G2 G3 coil l=300p
 XLg34 G3 G4 coil l=300p
 XLg45 G4 G5 coil l=300p
-XendGout G5 GT VSS mderived_end lline=300p
-XRgt GT VGT VSS rsil w=3e-6 l=20.2e-6 m=1 b=0
+XendGout G5 GT VSS held_end lline=300p kser=0.8
+Xtermg GT VGT VTRIMG VSS term_gate
 
 * VGT decoupling, undamped so that the termination stays 50 ohm
 * 58 pF keeps its reactance in series with the gate termination under
@@ -36,13 +37,13 @@ XCvgt7 VGT VSS cap_cmim w=70e-6 l=70e-6 m=1
 XCvgt8 VGT VSS cap_cmim w=70e-6 l=70e-6 m=1
 
 * drain line
-XendDin D1 DT VSS mderived_end lline=330p
+XendDin D1 DT VSS held_end lline=330p kser=0.9
 XLd12 D1 D2 coil l=330p
 XLd23 D2 D3 coil l=330p
 XLd34 D3 D4 coil l=330p
 XLd45 D4 D5 coil l=330p
 XendDout D5 OUT VSS mderived_end lline=330p
-XRdt DT VDD VSS rsil w=3e-6 l=20.2e-6 m=1 b=0
+Xtermd DT VDD VTRIMD VSS term_drain
 
 * local undamped decoupling at the drain termination
 XCdt1 VDD VSS cap_cmim w=70e-6 l=70e-6 m=1
@@ -64,7 +65,7 @@ XCbulk7 VDD bulk cap_cmim w=70e-6 l=70e-6 m=1
 XCbulk8 VDD bulk cap_cmim w=70e-6 l=70e-6 m=1
 XRbulk bulk VSS VSS rsil w=10e-6 l=5.8e-6 m=1 b=0
 
-Xcore G1 G2 G3 G4 G5 D1 D2 D3 D4 D5 IREF EN0 EN1 EN2 OFF VGT VDD VSS da_core
+Xcore G1 G2 G3 G4 G5 D1 D2 D3 D4 D5 IREF EN0 EN1 EN2 OFF VGT VTRIMG VTRIMD VDD VSS da_core
 
 * trim decode; an open TRIM1 reads 1 and an open TRIM0 reads 0, so code 10
 Xdecode TRIM0 TRIM1 EN0 EN1 EN2 OFF VDD VSS trim_decoder

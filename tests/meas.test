@@ -491,6 +491,23 @@ test op-switch {a switch at the rail is left out, and is judged when the rail is
         [format %.4f [lindex [op::worst [op::devices $text] 1.5] 0]]
 } -result {0.0400 -0.5900}
 
+test op-rf-model {a device on the RF model (the NQS build of PSP) is judged too} -body {
+    set text [op_text op_tables.log]
+    append text {
+trim code 10
+
+ PSPNQS103VA: A simulator independent device loaded with OSDI
+     device n.xdut.xcore.xgain
+      model xdut.xcore.xgain3.x
+        vds              0.310000
+       vdss              0.300000
+        vgs              0.800000
+        ids            0.00600000
+}
+    lassign [op::worst [op::devices $text] 1.2] margin code model
+    list [format %.4f $margin] $code $model
+} -result {0.0100 10 xdut.xcore.xgain3.x}
+
 test op-report {the post prints the margin in mV} -setup {
     set folder [makeDirectory op_run]
     file copy -force [file join $::cases op_tables.log] [file join $folder run.log]

@@ -67,25 +67,29 @@ twice as wide because MPT carries
 two legs' current, so MPT sees the
 same drop as a leg (11 mV at code 11).} 1400 390 0 0 0.2 0.2 {}
 T {Trim-line diode, twice a leg, so
-each leg gets half of MNT's 87.5 uA.
+each leg gets half of MNT's 50 uA.
 Twice its first width with the legs,
 which lowers its Vsg (0.64 V at
 slow_hot), so MNT keeps 0.43 V of Vds
 there against 0.29 V of vdss.} 1620 730 0 0 0.2 0.2 {}
 T {MS0 to MS2 are PMOS switches at the rail,
-11 mV at 44 uA, twice their first width
+6 mV at 25 uA, twice their first width
 with the legs. An NMOS switch next to VBN
 would get about 0.5 V of Vgs at slow_cold.} 1900 390 0 0 0.2 0.2 {}
 T {ML0 and ML1 are unit legs, half of MPT,
-44 uA each. ML2 is half a leg (22 uA), so
+25 uA each. ML2 is half a leg (12.5 uA), so
 code 11 gives 2.5 units: the in-band Gm no
 longer grows past code 10, and a full third
 leg only took Mt's Vds. The 7:1 mirror into
-every Mt makes a unit leg Iu (306 uA) a cell.} 2000 850 0 0 0.2 0.2 {}
-T {87.5 uA into MPT, seven fingers of
+every Mt makes a unit leg Iu (175 uA) a cell.} 2000 850 0 0 0.2 0.2 {}
+T {50 uA into MPT, four fingers of
 MN0. A unit leg gets half and each Mt
-seven times that, so Iu = 306 uA, and
-Re Gm at 20 GHz is 0.94 mS at code 10.} 1400 1330 0 0 0.2 0.2 {}
+seven times that, so Iu = 175 uA. It was
+seven fingers until the line ends were
+held. The held ends left the bandwidth
+gain room to spare, and four fingers give
+Mt 57 mV over vdss at slow_hot at code 11
+(-56 mV at seven).} 1400 1330 0 0 0.2 0.2 {}
 T {VBN diode, 5 um in the 2.5 um fingers
 of Mt, a seventh of it, so each tail runs
 seven times the leg current. The ratio
@@ -303,7 +307,7 @@ C {iopin.sym} 80 -760 0 1 {name=p10 lab=VDD}
 C {iopin.sym} 80 0 0 1 {name=p11 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -90 0 0 {name=MN0 w=16u l=2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 -90 0 0 {name=MNR w=8u l=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 1210 0 0 {name=MNT w=14u l=2u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 1210 0 0 {name=MNT w=8u l=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 -670 0 0 {name=MPR w=108u l=0.5u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 940 -670 0 0 {name=MPGT w=864u l=0.5u ng=144 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1460 -560 0 0 {name=RCAS w=1e-6 l=7.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}

@@ -37,6 +37,37 @@ array set size {
     bias.RBC   {1 7.4}
     bias.CBC   {20 20}
     bias.CBN   {20 20}
+
+    servo.MR    {1.5 0.13 1}
+    servo.MF1   {20 2 4}
+    servo.MF3   {2 8 1}
+    servo.MF6   {4 2 1}
+    servo.MF8   {40 2 20}
+    servo.MF9   {2.5 1 1}
+    servo.MLG   {20 1 4}
+    servo.MF0   {2 2 1}
+    servo.MF5   {0.25 2 1}
+    servo.GM5   {1 2 1}
+    servo.MSD   {16 2 8}
+    servo.GM1   {40 5 8}
+    servo.DM1   {20 10 4}
+    servo.GM3   {16 4 4}
+    servo.GM6   {64 2 16}
+    servo.RT    {3 26.6}
+    servo.RR    {2 0.5}
+    servo.RFEED {4 68}
+    servo.RVG1  {2 76.5}
+    servo.RVG3  {2 77}
+    servo.RVD1  {2 191.3}
+    servo.RVD2  {2 192}
+    servo.GR    {1 150}
+    servo.RF    {0.5 14}
+    servo.RFZ   {1 4}
+    servo.RY    {0.5 34}
+    servo.RZ    {0.5 8}
+    servo.CF    {70 70}
+    servo.CC    {70 70}
+    servo.CY    {36 36}
 }
 
 # x of the gate lane on TopMetal2 in every column
@@ -182,7 +213,10 @@ proc tap {kind x1 y1 x2 y2} {
 # above, sources, lower ends and taps go down. Each net has one metal4
 # spine right of the rows that joins its tracks. Tracks and spines are
 # laid out in the order given. A local net has one track and no spine,
-# and its track ends at its last stub.
+# and its track ends at its last stub. A chain is a series string of
+# resistor units at one pitch, joined end to end on metal1, with a stub at
+# its start and at the end of each segment: {chain pitch start {{unit count
+# net} ...} - name}.
 
 set track_pitch 0.7
 set spine_pitch 0.8
@@ -203,6 +237,17 @@ proc block {rows x0 y0 order {gap 1.0} {local {}}} {
             lassign $item kind cell
             if {$kind eq "tap"} {
                 set box [list 0 -3.0 0.8 0]
+                set xo 0
+                set yo 0
+            } elseif {$kind eq "chain"} {
+                set count 0
+                set tall 0
+                foreach segment [lindex $item 3] {
+                    lassign $segment unit n
+                    incr count $n
+                    set tall [expr {max($tall, [lindex $extent($unit) 3] - [lindex $extent($unit) 1])}]
+                }
+                set box [list 0 [expr {-$tall}] [expr {$count * $cell}] 0]
                 set xo 0
                 set yo 0
             } else {
@@ -229,6 +274,16 @@ proc block {rows x0 y0 order {gap 1.0} {local {}}} {
                 mos {set ups [list $a $b]; set downs [list $c]}
                 res {set ups [list $a]; set downs [list $b]}
                 tap {set ups {}; set downs [list $b]}
+                chain {
+                    set ups [list $a]
+                    set downs {}
+                    set k 0
+                    foreach segment $b {
+                        lassign $segment unit n net
+                        incr k $n
+                        if {$k % 2} {lappend downs $net} else {lappend ups $net}
+                    }
+                }
             }
             foreach n $ups {if {$n ni $up($r)} {lappend up($r) $n}}
             foreach n $downs {if {$n ni $down($r)} {lappend down($r) $n}}
@@ -285,6 +340,48 @@ proc block {rows x0 y0 order {gap 1.0} {local {}}} {
                     lappend stubs($r) [list $b [expr {$x + 0.4}] [expr {$ytop - 2.6}] $r upper]
                     lappend wells $x [expr {$x + 0.8}]
                 }
+                chain {
+                    array unset head
+                    array unset foot
+                    set k 0
+                    foreach segment $b {
+                        lassign $segment unit n
+                        for {set j 0} {$j < $n} {incr j} {
+                            set xu [expr {$x + ($k + 0.5) * $cell}]
+                            set yu [expr {$ytop - [lindex $extent($unit) 3]}]
+                            place $unit [lindex $item 5]_[incr k] $xu $yu
+                            lassign $term($unit,R1) rx ry
+                            set head($k) [list [expr {$xu + $rx}] [expr {$yu + $ry}]]
+                            lassign $term($unit,R2) rx ry
+                            set foot($k) [list [expr {$xu + $rx}] [expr {$yu + $ry}]]
+                        }
+                    }
+
+                    # unit j meets unit j + 1 at the foot for odd j, at the head for even j
+                    for {set j 1} {$j < $k} {incr j} {
+                        set next [expr {$j + 1}]
+                        if {$j % 2} {
+                            lassign [concat $foot($j) $foot($next)] x1 y1 x2 y2
+                        } else {
+                            lassign [concat $head($j) $head($next)] x1 y1 x2 y2
+                        }
+                        rect metal1 $x1 [expr {min($y1, $y2) - 0.15}] $x2 [expr {max($y1, $y2) + 0.15}]
+                    }
+                    lassign $head(1) xs ys
+                    lappend stubs($r) [list $a $xs $ys $c_up lower]
+                    set j 0
+                    foreach segment $b {
+                        lassign $segment unit n net
+                        incr j $n
+                        if {$j % 2} {
+                            lassign $foot($j) xs ys
+                            lappend stubs($r) [list $net $xs $ys $r upper]
+                        } else {
+                            lassign $head($j) xs ys
+                            lappend stubs($r) [list $net $xs $ys $c_up lower]
+                        }
+                    }
+                }
                 res {
                     place $cell [lindex $item 5] $x $y
                     lassign $term($cell,R1) rx ry
@@ -308,6 +405,24 @@ proc block {rows x0 y0 order {gap 1.0} {local {}}} {
                     square via1 $xv $gy 0.3
                     rect metal2 [expr {$xv - 0.15}] [expr {$gy - 0.25}] [expr {$xv + 0.15}] [expr {$gy + 0.25}]
                     lappend stubs($r) [list $b $xv $gy $c_up lower]
+
+                    set parameters [cellname list property $cell parameters]
+                    set centre [expr {[info exists term($cell,D0)] ? [lindex $term($cell,D0) 1] : [lindex $term($cell,D) 1]}]
+                    set middle [expr {$y + $centre}]
+
+                    # a narrow device's contact pads are under Metal1's minimum area (M1.d)
+                    if {[dict get $parameters w] < 0.4} {
+                        foreach xc $xs {
+                            rect metal1 [expr {$xc - 0.15}] [expr {$middle - 0.3}] [expr {$xc + 0.15}] [expr {$middle + 0.105}]
+                        }
+                    }
+
+                    # a gate contacted at both ends: the lower strip joins at xv on metal1
+                    if {[dict exists $parameters botc] && [dict get $parameters botc] && [dict get $parameters topc]} {
+                        set gb [expr {2.0 * $middle - $gy}]
+                        rect metal1 [expr {$x + [lindex $term($cell,G) 0]}] [expr {$gb - 0.105}] [expr {$xv + 0.15}] [expr {$gb + 0.105}]
+                        rect metal1 [expr {$xv - 0.15}] $gb [expr {$xv + 0.15}] $gy
+                    }
                     if {[string match *pmos* $cell]} {
                         lappend wells [expr {$x + [lindex $extent($cell) 0]}] [expr {$xv + 0.3}]
                     }
@@ -379,9 +494,12 @@ drc off
 cellname create measure
 
 # ------------------------------------------------------------------
-# gain_cell: M2 sits on M1 one finger pitch to the right, so the drain
-# columns of M1 meet source columns of M2 straight above them. Lane, C1
-# and column pitch follow the device widths.
+# gain_cell: M2 sits on M1 one finger pitch to the right. Lane, C1 and
+# column pitch follow the device widths.
+#
+# Both gates are contacted at both ends of every finger, as the RF model
+# assumes (ngcon = 2). The inner strips of G and VCAS face each other
+# between the devices, so S2 joins through metal3 straps at both ends.
 #
 # In both devices the drain metal2 covers only the upper half of each
 # column and the source metal2 the lower half, and the drain strap of M2
@@ -393,8 +511,8 @@ lassign $size(gain.M1) w1 l1 nf1
 lassign $size(gain.M2) w2 l2 nf2
 set wf1 [expr {double($w1) / $nf1}]
 set wf2 [expr {double($w2) / $nf2}]
-set m1 [device sg13_lv_nmos w [ongrid $wf1] l $l1 nf $nf1 m 1 conn_gates 1 topc 0 botc 1 guard 0 viadrn -50 viasrc +50]
-set m2 [device sg13_lv_nmos w [ongrid $wf2] l $l2 nf $nf2 m 1 conn_gates 1 topc 1 botc 0 guard 0 viadrn -50 viasrc +50]
+set m1 [device sg13_lv_nmos w [ongrid $wf1] l $l1 nf $nf1 m 1 conn_gates 1 topc 1 botc 1 guard 0 viadrn -50 viasrc +50]
+set m2 [device sg13_lv_nmos w [ongrid $wf2] l $l2 nf $nf2 m 1 conn_gates 1 topc 1 botc 1 guard 0 viadrn -50 viasrc +50]
 load gain_cell
 set step [expr {[lindex $term($m1,S1) 0] - [lindex $term($m1,D0) 0]}]
 set half1 [lindex $extent($m1) 2]
@@ -404,9 +522,8 @@ set xc [expr {$xl + max($half1, $half2 - $step)}]
 set xr [expr {$xc + max($half1, $half2 + $step)}]
 set y1 3.0
 
-# The generator's poly endcaps reach 0.275 um past the diffusion, so the two
-# devices sit 0.8 um apart to keep Gat.b between the facing gates.
-set y2 [expr {$y1 + $wf1 / 2.0 + 0.8 + $wf2 / 2.0}]
+# the facing gate strips of G and VCAS 0.4 um apart
+set y2 [expr {$y1 + [lindex $extent($m1) 3] + 0.4 - [lindex $extent($m2) 1]}]
 set lane_d [expr {$xr + 2.5}]
 set vcas_x [expr {$lane_d - 0.5}]
 set vcas_y [expr {$y2 + 4.2}]
@@ -421,20 +538,17 @@ place $m2 M2 [expr {$xc + $step}] $y2
 lassign [columns $m1 $xc $y1] cols1 bot1 top1
 lassign [columns $m2 [expr {$xc + $step}] $y2] cols2 bot2 top2
 
-# S2: metal2 links where the columns line up, and straps over both
-# devices joined at the left end
+# S2: straps over M1's drains and M2's sources, joined at both ends
 set drains1 [every_other $cols1 0]
 set sources2 [every_other $cols2 1]
-foreach x $drains1 {
-    if {[lsearch -real $sources2 $x] >= 0} {
-        rect metal2 [expr {$x - 0.1}] [expr {$top1 - 0.1}] [expr {$x + 0.1}] [expr {$bot2 + 0.1}]
-    }
-}
 set link [expr {$xl - 0.4}]
+set link_r [expr {$xr + 0.9}]
 set base2 [expr {$y2 - $wf2 / 2.0}]
-strap $drains1 [expr {$y1 + 0.2}] [expr {$y1 + 0.75}] [expr {$link - 0.3}]
-strap $sources2 [expr {$base2 + 0.2}] [expr {$base2 + 0.75}] [expr {$link - 0.3}]
-wire 3 0.6 $link [expr {$y1 + 0.2}] $link [expr {$base2 + 0.75}]
+strap $drains1 [expr {$y1 + 0.2}] [expr {$y1 + 0.75}] [expr {$link - 0.3}] [expr {$link_r + 0.3}]
+strap $sources2 [expr {$base2 + 0.2}] [expr {$base2 + 0.75}] [expr {$link - 0.3}] [expr {$link_r + 0.3}]
+foreach x [list $link $link_r] {
+    wire 3 0.6 $x [expr {$y1 + 0.2}] $x [expr {$base2 + 0.75}]
+}
 
 # sources to VSS, drains to the D lane
 strap [every_other $cols1 1] [expr {$y1 - 0.8}] [expr {$y1 - 0.1}] {} [expr {$xr + 0.9}]
@@ -449,17 +563,24 @@ rect metal3 0 0.2 $pitch 0.8
 tap ptap $xl 0.2 $xr 0.8
 for {set x [expr {$xl + 0.6}]} {$x < $xr} {set x [expr {$x + 2.0}]} {stack $x 0.5 1 3}
 
-# G: metal2 over the M1 gate pads, out to the lane
-set gy1 [expr {$y1 + [lindex $term($m1,G) 1]}]
+# G: metal2 over both rows of M1 gate pads, out to the lane
+set gtop1 [expr {$y1 + [lindex $term($m1,G) 1]}]
+set gy1 [expr {2.0 * ($y1 + [lindex $term($m1,D0) 1]) - $gtop1}]
 set gates1 [lmap x [lrange $cols1 0 end-1] {expr {$x + $step / 2.0}}]
-rect metal2 $lane_g [expr {$gy1 - 0.145}] [expr {[lindex $gates1 end] + 0.1}] [expr {$gy1 + 0.145}]
+foreach y [list $gy1 $gtop1] {
+    rect metal2 $lane_g [expr {$y - 0.145}] [expr {[lindex $gates1 end] + 0.1}] [expr {$y + 0.145}]
+}
+wire 2 0.3 $lane_g $gy1 $lane_g $gtop1
 stack $lane_g $gy1 2 7
 
 # VCAS: metal2 over the M2 gate pads, to the bus and to the top plate of C1
 set gy2 [expr {$y2 + [lindex $term($m2,G) 1]}]
+set gbot2 [expr {2.0 * ($y2 + [lindex $term($m2,D0) 1]) - $gy2}]
 set gates2 [lmap x [lrange $cols2 0 end-1] {expr {$x + $step / 2.0}}]
-rect metal2 [expr {[lindex $gates2 0] - 0.1}] [expr {$gy2 - 0.145}] [expr {$vcas_x + 0.15}] [expr {$gy2 + 0.145}]
-wire 2 0.3 $vcas_x $gy2 $vcas_x $vcas_y
+foreach y [list $gbot2 $gy2] {
+    rect metal2 [expr {[lindex $gates2 0] - 0.1}] [expr {$y - 0.145}] [expr {$vcas_x + 0.15}] [expr {$y + 0.145}]
+}
+wire 2 0.3 $vcas_x $gbot2 $vcas_x $vcas_y
 rect metal3 0 [expr {$vcas_y - 0.3}] $pitch [expr {$vcas_y + 0.3}]
 stack $vcas_x $vcas_y 2 6
 set c1x [expr {$c1_left + $cw / 2.0 + 0.6}]
@@ -475,7 +596,7 @@ set gain_height [expr {$c1y + $cl / 2.0 + 0.6}]
 
 cellname create comp_cell
 lassign $size(comp.Mc) w l ng
-set dev(Mc) [mos sg13_lv_nmos $w $l $ng viadrn -50 viasrc +50]
+set dev(Mc) [mos sg13_lv_nmos $w $l $ng viadrn -50 viasrc +50 botc 1]
 lassign $size(comp.Mt) w l ng
 set dev(Mt) [mos sg13_lv_nmos $w $l $ng]
 foreach {key kind} {Rd rppd Rs rppd Rg rhigh} {
@@ -553,7 +674,7 @@ cellname create bias_gen
 # a unit of a matched group: `fingers` of the device's own finger width
 proc unit {key kind {fingers 1}} {
     global size
-    lassign $size(bias.$key) w l ng
+    lassign $size($key) w l ng
     return [mos $kind [expr {double($w) / $ng * $fingers}] $l $fingers]
 }
 proc group {pattern units rail tap} {
@@ -568,13 +689,13 @@ proc group {pattern units rail tap} {
     return $row
 }
 set mirror_n [group {A T R A T A R A | A R A T A R T A} [dict create \
-    A [list [unit MN0 sg13_lv_nmos] IREF IREF VSS] R [list [unit MNR sg13_lv_nmos] PR IREF VSS] \
-    T [list [unit MNT sg13_lv_nmos] PT IREF VSS] D [list [unit MN0 sg13_lv_nmos]]] VSS ptap]
+    A [list [unit bias.MN0 sg13_lv_nmos] IREF IREF VSS] R [list [unit bias.MNR sg13_lv_nmos] PR IREF VSS] \
+    T [list [unit bias.MNT sg13_lv_nmos] PT IREF VSS] D [list [unit bias.MN0 sg13_lv_nmos]]] VSS ptap]
 
 # MPR and MPGT in units of three fingers, three rows of 2 + 16 units
 set pr_units [dict create \
-    R [list [unit MPR sg13_lv_pmos 3] PR PR VDD] G [list [unit MPGT sg13_lv_pmos 3] Y PR VDD] \
-    D [list [unit MPR sg13_lv_pmos]]]
+    R [list [unit bias.MPR sg13_lv_pmos 3] PR PR VDD] G [list [unit bias.MPGT sg13_lv_pmos 3] Y PR VDD] \
+    D [list [unit bias.MPR sg13_lv_pmos]]]
 set pr_pattern {G G G G | R G G G G | G G G G R | G G G G}
 set mirror_pr_a [group $pr_pattern $pr_units VDD ntap]
 set mirror_pr_b [group $pr_pattern $pr_units VDD ntap]
@@ -582,42 +703,42 @@ set mirror_pr_c [group $pr_pattern $pr_units VDD ntap]
 
 # the trim mirror in two rows, legs 0 and 2 swapped in the second
 set trim_units [dict create \
-    T [list [unit MPT sg13_lv_pmos] PT PT PTS] 0 [list [unit ML sg13_lv_pmos] VBN PT LS0] \
-    1 [list [unit ML sg13_lv_pmos] VBN PT LS1] 2 [list [unit ML sg13_lv_pmos] VBN PT LS2] \
-    D [list [unit MPT sg13_lv_pmos]]]
+    T [list [unit bias.MPT sg13_lv_pmos] PT PT PTS] 0 [list [unit bias.ML sg13_lv_pmos] VBN PT LS0] \
+    1 [list [unit bias.ML sg13_lv_pmos] VBN PT LS1] 2 [list [unit bias.ML sg13_lv_pmos] VBN PT LS2] \
+    D [list [unit bias.MPT sg13_lv_pmos]]]
 set trim_a [group {T 0 1 T 2 | T 0 1 T | T 1 0 T 2 | T 1 0 T} $trim_units VDD ntap]
 set trim_b [group {T 2 1 T 0 | T 1 T 0 | 0 T 1 2 T | 0 T 1 T} $trim_units VDD ntap]
 
 proc single {key kind} {
     global size
-    lassign $size(bias.$key) w l ng
+    lassign $size($key) w l ng
     return [mos $kind $w $l $ng]
 }
 proc resistor {key kind} {
     global size
-    lassign $size(bias.$key) w l
+    lassign $size($key) w l
     return [device $kind w $w l $l bar 0 guard 0]
 }
 set misc_n [list [list tap ptap - VSS] \
-    [list mos [single MIN sg13_lv_nmos] EN0B EN0 VSS - MIN0] \
-    [list mos [single MIN sg13_lv_nmos] EN1B EN1 VSS - MIN1] \
-    [list mos [single MIN sg13_lv_nmos] EN2B EN2 VSS - MIN2] \
+    [list mos [single bias.MIN sg13_lv_nmos] EN0B EN0 VSS - MIN0] \
+    [list mos [single bias.MIN sg13_lv_nmos] EN1B EN1 VSS - MIN1] \
+    [list mos [single bias.MIN sg13_lv_nmos] EN2B EN2 VSS - MIN2] \
     [list tap ptap - VSS] \
-    [list mos [single MOFF sg13_lv_nmos] VBN OFF VSS - MOFF] \
+    [list mos [single bias.MOFF sg13_lv_nmos] VBN OFF VSS - MOFF] \
     [list tap ptap - VSS]]
 set misc_p [list [list tap ntap - VDD] \
-    [list mos [single MPTS sg13_lv_pmos] PTS VSS VDD - MPTS] \
-    [list mos [single MS sg13_lv_pmos] LS0 EN0B VDD - MS0] \
-    [list mos [single MS sg13_lv_pmos] LS1 EN1B VDD - MS1] \
-    [list mos [single MS sg13_lv_pmos] LS2 EN2B VDD - MS2] \
-    [list mos [single MIP sg13_lv_pmos] EN0B EN0 VDD - MIP0] \
-    [list mos [single MIP sg13_lv_pmos] EN1B EN1 VDD - MIP1] \
-    [list mos [single MIP sg13_lv_pmos] EN2B EN2 VDD - MIP2] \
+    [list mos [single bias.MPTS sg13_lv_pmos] PTS VSS VDD - MPTS] \
+    [list mos [single bias.MS sg13_lv_pmos] LS0 EN0B VDD - MS0] \
+    [list mos [single bias.MS sg13_lv_pmos] LS1 EN1B VDD - MS1] \
+    [list mos [single bias.MS sg13_lv_pmos] LS2 EN2B VDD - MS2] \
+    [list mos [single bias.MIP sg13_lv_pmos] EN0B EN0 VDD - MIP0] \
+    [list mos [single bias.MIP sg13_lv_pmos] EN1B EN1 VDD - MIP1] \
+    [list mos [single bias.MIP sg13_lv_pmos] EN2B EN2 VDD - MIP2] \
     [list tap ntap - VDD]]
 set resistors [list \
-    [list res [resistor RCAS rppd] VDD VCAS - - RCAS] \
-    [list res [resistor RGT rhigh] Y VGT - - RGT] \
-    [list res [resistor RBC rppd] VDD VBC - - RBC]]
+    [list res [resistor bias.RCAS rppd] VDD VCAS - - RCAS] \
+    [list res [resistor bias.RGT rhigh] Y VGT - - RGT] \
+    [list res [resistor bias.RBC rppd] VDD VBC - - RBC]]
 
 load bias_gen
 set bias_nets {IREF PR PT PTS LS0 LS1 LS2 Y EN0 EN1 EN2 EN0B EN1B EN2B OFF VGT VCAS VBC VBN VDD VSS}
@@ -648,10 +769,10 @@ set bias_width $spine(right)
 # to the M1 it sets
 
 cellname create replica
-set dev(MR1) [single MR1 sg13_lv_nmos]
-set dev(MR1dummy) [unit MR1 sg13_lv_nmos]
-set dev(MR2) [single MR2 sg13_lv_nmos]
-set dev(MR2dummy) [unit MR2 sg13_lv_nmos]
+set dev(MR1) [single bias.MR1 sg13_lv_nmos]
+set dev(MR1dummy) [unit bias.MR1 sg13_lv_nmos]
+set dev(MR2) [single bias.MR2 sg13_lv_nmos]
+set dev(MR2dummy) [unit bias.MR2 sg13_lv_nmos]
 load replica
 set rows [list \
     [list [list tap ptap - VSS] [list mos $dev(MR1dummy) VSS VSS VSS - dummyL1] \
@@ -663,6 +784,162 @@ set rows [list \
 block $rows 0.0 0.0 {VSS X Y VCAS}
 array set replica_spine [array get spine]
 set replica_width $spine(right)
+
+# ------------------------------------------------------------------
+# term_servo: the three OTAs, the two bridges and the loads in rows,
+# with the capacitors in three rows of two on the left. Matching:
+# - each input pair and second pair common-centroid between dummies, but
+#   MF3 and MF4, one finger each, side by side between dummies
+# - GM6, GM7 and GM8 (and the drain channel's) common-centroid in one row,
+#   MF6 beside MF7 between dummies, MF8 in the same row
+# - the IREF mirrors and MSD side by side in one row, MF9 beside MLG
+# - every replica RT unit sits straight over its reference rppd units, on
+#   one pitch, so that a gradient along the row reaches both strings alike
+
+cellname create term_servo
+
+# a matched row: pattern letters name {key fingers drain gate source},
+# and the dummies are one finger of the first unit
+proc matched {pattern rail tap units} {
+    set kind [expr {$tap eq "ntap" ? "sg13_lv_pmos" : "sg13_lv_nmos"}]
+    set table {}
+    foreach {letter key fingers d g s} $units {
+        if {![dict exists $table D]} {dict set table D [list [unit $key $kind]]}
+        dict set table $letter [list [unit $key $kind $fingers] $d $g $s]
+    }
+    return [group $pattern $table $rail $tap]
+}
+
+# a long resistor cut into `count` equal pieces, which LVS merges again
+proc piece {key kind count} {
+    global size
+    lassign $size($key) w l
+    return [device $kind w $w l [ongrid [expr {double($l) / $count}]] bar 0 guard 0]
+}
+
+# MF5 is so narrow that the generator's gate contact comes 0.16 um from its
+# source and drain metal (M1.b), so its contact sits further out
+set tails [list [list tap ptap - VSS] \
+    [list mos [single servo.MSD sg13_lv_nmos] CD IREF VSS - MSD] \
+    [list tap ptap - VSS] \
+    [list mos [single servo.MF0 sg13_lv_nmos] FS1 IREF VSS - MF0] \
+    [list mos [single servo.MF0 sg13_lv_nmos] GS1 IREF VSS - GM0] \
+    [list mos [single servo.MF0 sg13_lv_nmos] DS1 IREF VSS - DM0] \
+    [list mos [single servo.GM5 sg13_lv_nmos] GS2 IREF VSS - GM5] \
+    [list mos [single servo.GM5 sg13_lv_nmos] DS2 IREF VSS - DM5] \
+    [list mos [mos sg13_lv_nmos {*}$size(servo.MF5) gate_to_polycont 0.3] FS2 IREF VSS - MF5] \
+    [list tap ptap - VSS] \
+    [list mos [single servo.MF9 sg13_lv_nmos] FN FN VSS - MF9] \
+    [list mos [single servo.MLG sg13_lv_nmos] CG FN VSS - MLG] \
+    [list tap ptap - VSS]]
+set pairs_a [concat \
+    [matched {A B B A | A B B A} VSS ptap {A servo.MF1 1 FP1 MIDG FS1 B servo.MF1 1 FP2 VGT FS1}] \
+    [matched {A B B A | A B B A} VSS ptap {A servo.GM3 1 GD1 GP1 GS2 B servo.GM3 1 GX GP2 GS2}]]
+set pairs_b [concat \
+    [matched {A | B} VSS ptap {A servo.MF3 1 FD1 FP1 FS2 B servo.MF3 1 FX FP2 FS2}] \
+    [matched {A B B A | A B B A} VSS ptap {A servo.GM3 1 DD1 DP1 DS2 B servo.GM3 1 DX DP2 DS2}]]
+set gate_pair [matched {A B B A | A B B A | A B B A | A B B A} VSS ptap \
+    {A servo.GM1 1 GP1 BG GS1 B servo.GM1 1 GP2 MG GS1}]
+set drain_pair [matched {A B | B A | A B | B A} VSS ptap \
+    {A servo.DM1 1 DP1 QD10 DS1 B servo.DM1 1 DP2 MD DS1}]
+
+set rt [resistor servo.RT rsil]
+set rr [resistor servo.RR rppd]
+set loads [list \
+    [list chain 5.0 VDD [list [list [piece servo.RFEED rppd 2] 2 TG]] - RFEED] \
+    [list chain 3.0 TG [list [list [piece servo.RVG1 rppd 2] 2 MIDG] [list [piece servo.RVG1 rppd 2] 2 MG] \
+        [list [piece servo.RVG3 rppd 2] 8 CG]] - RVG] \
+    [list chain 3.0 VDD [list [list [piece servo.RVD1 rppd 5] 5 MD] [list [piece servo.RVD2 rppd 5] 10 CD]] - RVD] \
+    [list chain 2.0 VDD [list [list [piece servo.GR rppd 4] 4 GP1]] - GR1] \
+    [list chain 2.0 VDD [list [list [piece servo.GR rppd 4] 4 GP2]] - GR2] \
+    [list chain 2.0 VDD [list [list [piece servo.GR rppd 4] 4 DP1]] - DR1] \
+    [list chain 2.0 VDD [list [list [piece servo.GR rppd 4] 4 DP2]] - DR2] \
+    [list res [resistor servo.RF rhigh] VDD FP1 - - RF1] \
+    [list res [resistor servo.RF rhigh] VDD FP2 - - RF2] \
+    [list res [resistor servo.RFZ rppd] FX FZ - - RFZ] \
+    [list res [resistor servo.RY rhigh] VTRIMG VSS - - GRY] \
+    [list res [resistor servo.RZ rhigh] GZ VTRIMG - - GRZ] \
+    [list res [resistor servo.RY rhigh] VTRIMD VSS - - DRY] \
+    [list res [resistor servo.RZ rhigh] DZ VTRIMD - - DRZ]]
+
+# the drain bridge puts two and a half reference units under each RT unit
+set drain_ref [list [list chain 3.0 BD [list [list $rr 10 QD10] [list $rr 40 CD]] - RRD]]
+set drain_rt [list [list chain 7.5 VDD [list [list $rt 20 BD]] - RTD]]
+set gate_rt [list [list chain 4.0 TG [list [list $rt 40 BG]] - RTG]]
+set gate_ref [list [list chain 4.0 BG [list [list $rr 40 CG]] - RRG]]
+
+# MRG's nwell is MIDG, in a row of its own
+set gate_replica [list [list tap ntap - MIDG] \
+    [list mos [single servo.MR sg13_lv_pmos] BG VTRIMG TG - MRG] [list tap ntap - MIDG]]
+
+set feed_mirror [concat [matched {A B} VDD ntap {A servo.MF6 1 FD1 FD1 VDD B servo.MF6 1 FX FD1 VDD}] [list \
+    [list mos [unit servo.MF8 sg13_lv_pmos 10] FN FX VDD - MF8a] [list tap ntap - VDD] \
+    [list mos [unit servo.MF8 sg13_lv_pmos 10] FN FX VDD - MF8b] [list tap ntap - VDD] \
+    [list mos [single servo.MR sg13_lv_pmos] BD VTRIMD VDD - MRD] [list tap ntap - VDD]]]
+set gate_mirror [matched {A B | C C | B A | A B | C C | B A} VDD ntap \
+    {A servo.GM6 4 GD1 GD1 VDD B servo.GM6 4 GX GD1 VDD C servo.GM6 4 VTRIMG GX VDD}]
+set drain_mirror [matched {A B | C C | B A | A B | C C | B A} VDD ntap \
+    {A servo.GM6 4 DD1 DD1 VDD B servo.GM6 4 DX DD1 VDD C servo.GM6 4 VTRIMD DX VDD}]
+
+# capacitors: {name key top bottom} by row, two to a row
+set servo_caps {
+    {CF1 servo.CF FZ VSS CF2 servo.CF FZ VSS}
+    {GCC servo.CC GX GZ DCC servo.CC DX DZ}
+    {GCY servo.CY VTRIMG VSS DCY servo.CY VTRIMD VSS}
+}
+set cap_gap 3.0
+set caps_width [expr {2 * ([lindex $size(servo.CF) 0] + 1.2) + $cap_gap}]
+
+load term_servo
+set servo_nets {VSS IREF VGT TG MIDG MG BG CG FS1 FP1 FP2 FS2 FD1 FX FZ FN GS1 GP1 GP2 GS2 GD1 GX GZ VTRIMG
+    BD QD10 MD CD DS1 DP1 DP2 DS2 DD1 DX DZ VTRIMD VDD}
+set rows [list $tails $pairs_a $pairs_b $gate_pair $drain_pair $loads $drain_ref $drain_rt \
+    $gate_replica $gate_rt $gate_ref $feed_mirror $gate_mirror $drain_mirror]
+set servo_top [block $rows [expr {$caps_width + 5.0}] 0.0 $servo_nets]
+
+# Each row of capacitors takes its nets on metal5 tracks in the channel
+# below it, out over the rows to the spines. Top plates come down on
+# TopMetal1, bottom plates on metal4.
+set y 0.0
+foreach caprow $servo_caps {
+    array unset cap_track
+    array unset reach
+    set ty [expr {$y + 1.0}]
+    foreach {name key top bottom} $caprow {
+        foreach n [list $top $bottom] {
+            if {![info exists cap_track($n)]} {
+                set cap_track($n) $ty
+                set ty [expr {$ty + 1.6}]
+            }
+        }
+    }
+    set y [expr {$ty + 0.6}]
+    set x 0.0
+    set tallest 0
+    foreach {name key top bottom} $caprow {
+        lassign $size($key) cw cl
+        set cx [expr {$x + $cw / 2.0 + 0.6}]
+        set cy [expr {$y + $cl / 2.0 + 0.6}]
+        cap $key $name $cx $cy
+        stack $cx $cap_track($top) 5 6
+        wire 6 1.64 $cx $cap_track($top) $cx $cy
+        lappend reach($top) $cx
+        set xb [expr {$x + 1.0}]
+        stack $xb [expr {$y + 1.0}] 4 5
+        wire 4 0.5 $xb [expr {$y + 1.0}] $xb $cap_track($bottom)
+        stack $xb $cap_track($bottom) 4 5
+        lappend reach($bottom) $xb
+        set x [expr {$x + $cw + 1.2 + $cap_gap}]
+        set tallest [expr {max($tallest, $cl + 1.2)}]
+    }
+    foreach n [array names cap_track] {
+        wire 5 0.6 [expr {[tcl::mathfunc::min {*}$reach($n)] - 0.5}] $cap_track($n) $spine($n) $cap_track($n)
+        spine_to $n $cap_track($n) 5
+    }
+    set y [expr {$y + $tallest + 2.0}]
+}
+array set servo_spine [array get spine]
+set servo_width $spine(right)
 
 # ------------------------------------------------------------------
 # da_core: five columns of gain cell and compensation cell, with the gate
@@ -737,6 +1014,22 @@ foreach {n y} $hops {
     rect metal3 -1.5 [expr {$y - 0.3}] 0 [expr {$y + 0.3}]
 }
 
+# the servo left of the bias generator, on the same floor; IREF, VGT and
+# the supplies cross the generator's rows on metal5 to its spines
+set sx [expr {$bx - $servo_width - 3.0}]
+place term_servo servo $sx $by
+set crossings {IREF 50.0 0.5 VGT 52.0 0.5 VDD 54.5 1.0 VSS 57.0 1.0}
+load term_servo
+array set spine [array get servo_spine]
+foreach {n y w} $crossings {spine_to $n $y 5}
+load bias_gen
+array set spine [array get bias_spine]
+foreach {n y w} $crossings {spine_to $n $y 5}
+load da_core
+foreach {n y w} $crossings {
+    wire 5 $w [expr {$sx + $servo_spine($n)}] [expr {$by + $y}] [expr {$bx + $bias_spine($n)}] [expr {$by + $y}]
+}
+
 # port and probe labels; the compensation drains are labelled with their
 # schematic names, so that benches still find them when the extraction does
 # not match
@@ -746,6 +1039,9 @@ for {set k 2} {$k <= 5} {incr k} {
 }
 foreach n {IREF EN0 EN1 EN2 OFF VGT} {
     pin $n 4 [expr {$bx + $bias_spine($n)}] [expr {$by + $bias_spine($n,lo)}]
+}
+foreach n {VTRIMG VTRIMD} {
+    pin $n 4 [expr {$sx + $servo_spine($n)}] [expr {$by + $servo_spine($n,lo)}]
 }
 set xr [expr {5 * $pitch - 1.0}]
 pin VSS 3 $xr 0.5

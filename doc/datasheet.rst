@@ -475,7 +475,7 @@ Every plot is from the extracted core at code 10 unless stated, made by
 
 .. figure:: da_core_layout.png
 
-   The drawn core, da_core (57,103 um2).
+   The drawn core, da_core (164,733 um2, ``signoff run signoff/core.toml``).
 
 What was simulated
 ------------------

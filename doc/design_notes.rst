@@ -326,7 +326,8 @@ Drain taps heavier than the line
 
 Layout rule and LVS failures
   Magic's device generators put poly endcaps 0.275 um past the diffusion, so
-  M1 and M2 sit 0.8 um apart (Gat.b). TopMetal1 lanes had to clear the MIM top
+  M1 and M2 sat 0.8 um apart (Gat.b) until their gates were contacted at
+  both ends. TopMetal1 lanes had to clear the MIM top
   plates (TM1.b). Metal2 stubs from the rows above and below met in a channel
   until each channel was split (M2.b). The long trim row and the widened
   compensation row needed more substrate and well taps (LU.a, LU.b). LVS saw
@@ -337,6 +338,17 @@ Layout rule and LVS failures
   replica, its rows first ran nine units between well taps and broke LU.a in
   12 places (``signoff run signoff/core.toml``). Each row now has a tap after
   every four or five units.
+
+MF5's gate contact crowded its drain and source
+  The first DRC run with the servo drawn (``signoff run signoff/core.toml
+  --only drc,lvs``) failed M1.b and M1.d twice each at MF5, the buffer's
+  0.25 um tail. At that width Magic's generator puts the gate contact
+  0.16 um from the source and drain pads, and each pad covers only
+  0.063 um2. The contact now sits 0.30 um from the channel (the generator's
+  gate_to_polycont, passed as a parameter), and the row script lengthens the
+  source and drain metal of every device under 0.4 um wide to 0.3 by
+  0.405 um, away from the gate. A pad widened to 0.5 um instead came within
+  0.1 um of the gate's via pad beside it (M1.b again).
 
 The start-up bench on the extraction
   The start-up bench reads the tails through each cell's drain

@@ -106,7 +106,11 @@ The model bench (`tclsh model/bench.tcl`, run by signoff at each corner) simulat
 
 ## Layout
 
-`layout/da_core.tcl` draws da_core in Magic from the kit's device generators: five gain cells at one pitch and in one orientation with their taps on TopMetal2, four identical compensation cells, the G1 pad and the bias generator, whose mirrors and trim legs are interdigitated with dummies. The VGT replica (MR1 under MR2, in M1's and M2's fingers with a dummy on each side) sits between the bias generator and gain cell 1, beside the M1 that it sets. `make layout` writes `build/layout/da_core.gds`, and `signoff run signoff/core.toml` checks it. It is 57,103 um2, clean in the kit's DRC, and matches its schematic in netgen LVS. The planted layout fault (an open injection capacitor in cell 5) is caught by LVS. `make plots` draws `doc/da_core_layout.png` with `layout/plot.py`.
+`layout/da_core.tcl` draws da_core in Magic from the kit's device generators: five gain cells at one pitch and in one orientation with their taps on TopMetal2, four identical compensation cells, the G1 pad, the bias generator, whose mirrors and trim legs are interdigitated with dummies, and the termination servo. The VGT replica (MR1 under MR2, in M1's and M2's fingers with a dummy on each side) sits between the bias generator and gain cell 1, beside the M1 that it sets. M1, M2 and Mc have their gates contacted at both ends of every finger, as the kit's RF model assumes.
+
+The servo sits left of the bias generator, 341 by 229 um. Its rows hold the tail mirrors, the OTAs' input and second pairs (common-centroid between dummies), the PMOS mirrors (GM6, GM7 and GM8 in one common-centroid row, and likewise for the drain channel), the loads and the two bridges. Each replica string of rsil RT units lies straight over its reference string of short rppd units at the same pitch (two and a half reference units under each RT unit at the drain end). The resistors longer than about 40 um (RFEED, RVG, RVD, GR and DR) are drawn in equal pieces, which LVS merges back into the schematic's devices. Its MIM capacitors (CF in two plates, GCC, DCC, GCY and DCY, about 33 pF) sit in three rows of two on its left. IREF, VGT and the supplies reach the servo over the bias generator on metal5, and VTRIMG and VTRIMD are labelled on its spines.
+
+`make layout` writes `build/layout/da_core.gds`, and `signoff run signoff/core.toml` checks it. The core is 164,733 um2 (721 by 229 um), clean in the kit's DRC, and matches its schematic in netgen LVS (da_core.area_um2 and the drc and lvs checks of that run). The planted layout fault (an open injection capacitor in cell 5) is caught by LVS. `tests/faults/servo_inputs_swapped.patch` swaps GM1's and GM2's gates in the schematic and the layout alike, so LVS still matches while the gate channel's feedback turns positive. `make plots` draws `doc/da_core_layout.png` with `layout/plot.py`.
 
 ![da_core](doc/da_core_layout.png)
 
@@ -129,7 +133,7 @@ make datasheet-runs  # the datasheet's runs on the extracted core (outside CI)
 make plots      # the datasheet's plots and doc/da_core_layout.png
 ```
 
-`signoff/ridgeline.toml` holds every row of the specification and the project's own rows, and simulates the extracted core. `signoff/core.toml` checks the drawn core alone: DRC, LVS, extraction and its bandwidth. The planted faults are `tests/faults/cin_small.patch` (an input DC block of 7 pF, caught by the S11 row), `tests/faults/comp_cc_small.patch` (caught by the model's row model_boost), `tests/faults/en2_decode.patch` (caught by the decoder benches) and `tests/faults/layout_open_inject.patch` (caught by LVS).
+`signoff/ridgeline.toml` holds every row of the specification and the project's own rows, and simulates the extracted core. `signoff/core.toml` checks the drawn core alone: DRC, LVS, extraction and its bandwidth. The planted faults are `tests/faults/cin_small.patch` (an input DC block of 7 pF, caught by the S11 row), `tests/faults/comp_cc_small.patch` (caught by the model's row model_boost), `tests/faults/en2_decode.patch` (caught by the decoder benches), `tests/faults/layout_open_inject.patch` (caught by LVS) and `tests/faults/servo_inputs_swapped.patch` (caught by the term_gate row).
 
 ## Layout of the repository
 

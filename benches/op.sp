@@ -25,7 +25,7 @@ foreach code 01 10 11
   reset
   op
   echo trim code $code
-  show n : vds vdss vgs ids
+  show n : vds vdss vgs ids w l
 end
 .endc
 .end

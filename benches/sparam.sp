@@ -6,13 +6,19 @@ Vport1 in 0 dc 0 ac 1 portnum 1 z0 50
 Cblock out load 10n
 Vport2 load 0 dc 0 ac 0 portnum 2 z0 50
 
+* The trim pins are driven by altering their sources rather than by
+* alterparam and reset, so each code's operating point starts from the last
+* one. A fresh one takes the servo's loops through gmin stepping each time.
 .control
+op
+let vtop = v(supply)
 foreach t1 0 1
  foreach t0 0 1
-  alterparam tr1 = $t1
-  alterparam tr0 = $t0
-  reset
-  sp lin 600 100e6 60e9
+  let level1 = $t1 * op1.vtop
+  let level0 = $t0 * op1.vtop
+  alter vtrim1 dc = $&level1
+  alter vtrim0 dc = $&level0
+  sp dec 100 100e6 60e9
   let Rbase = 50
   wrs2p sparam_c{$t1}{$t0}.s2p
  end

@@ -8,7 +8,7 @@ Cblock out load 10n
 Rload load 0 50
 
 .control
-save @iref[current] vdd_pin xdut.vgt xdut.xcore.vcas xdut.xcore.vbc xdut.xcore.vbn
+save @iref[current] vdd_pin xdut.vgt xdut.vtrimg xdut.vtrimd xdut.xcore.vcas xdut.xcore.vbc xdut.xcore.vbn
 save l.xdut.xenddin.xseries.lcoil#branch l.xdut.xld12.lcoil#branch l.xdut.xld23.lcoil#branch
 save l.xdut.xld34.lcoil#branch l.xdut.xld45.lcoil#branch l.xdut.xenddout.xseries.lcoil#branch
 save xdut.xcore.xcomp2.drain xdut.xcore.xcomp3.drain xdut.xcore.xcomp4.drain xdut.xcore.xcomp5.drain
@@ -40,12 +40,14 @@ let vrd5_v = v(vdd_pin) - v(xdut.xcore.xcomp5.drain)
 
 let iref_ua = @iref[current]*1e6
 let vgt_v = v(xdut.vgt)
+let vtrimg_v = v(xdut.vtrimg)
+let vtrimd_v = v(xdut.vtrimd)
 let vcas_v = v(xdut.xcore.vcas)
 let vbc_v = v(xdut.xcore.vbc)
 let vbn_v = v(xdut.xcore.vbn)
 
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat iref_ua vgt_v vcas_v vbc_v vbn_v id1_ma id2_ma id3_ma id4_ma id5_ma vrd2_v vrd3_v vrd4_v vrd5_v
+wrdata startup.dat iref_ua vgt_v vtrimg_v vtrimd_v vcas_v vbc_v vbn_v id1_ma id2_ma id3_ma id4_ma id5_ma vrd2_v vrd3_v vrd4_v vrd5_v
 .endc
 .end

@@ -49,11 +49,12 @@ Vtrimd_n vtrimd_n 0 0.3
 * operating point
 op
 let vgt_v = v(vgt)
-let vgt_shift_mv = (v(vgt) - v(vgt_n))*1e3
+let vgt_shift_signed_mv = (v(vgt) - v(vgt_n))*1e3
+let vgt_shift_mv = abs(vgt_shift_signed_mv)
 let vtrimg_v = v(vtrimg)
 let vtrimd_v = v(vtrimd)
 let servo_ua = i(vservo)*1e6
-print vgt_v vgt_shift_mv vtrimg_v vtrimd_v servo_ua
+print vgt_v vgt_shift_signed_mv vgt_shift_mv vtrimg_v vtrimd_v servo_ua
 
 * least Vds over vdss of the servo's biased MOS, leaving out the replica
 * PMOS, which run in triode

@@ -585,3 +585,90 @@ The servo error misses 1.5 % at 3 sigma
   as gauss(1, 1, 1), with a mean of one sigma, so the samples' mean sits
   1.0 to 1.6 % above the plain corner (one sigma of a short rppd unit is
   1.5 %). The spread above is taken about the samples' mean.
+
+
+Held terminations
+-----------------
+
+The ends are ``term_gate`` and ``term_drain`` in ``netlist/term_end.spice``:
+an rsil RT with a trim PMOS MT across it, whose gate the servo drives. The
+figures in this section are from ``signoff sim signoff/ridgeline.toml BENCH
+--corner C`` on the extracted core, with the trim voltages first held by
+bench sources at the values the servo later gave (0.275/0.484 V at tt,
+0.297/0.363 at slow_cold, 0.198/0.143 at slow_hot, 0.44/0.88 at fast_cold).
+
+A long rppd reference spreads as much as the window
+  A reference of long rppd spans 0.89 to 1.11 of its typical value over the
+  corners and its 170 ppm/K moves it another 1 %, so ends centred on 49 ohm
+  reach 43.7 ohm at fast_cold and 54.4 ohm at slow_hot, and no centre fits
+  45 to 55 ohm. The kit models rppd's head resistance with no process spread
+  and -950 ppm/K, and at l = 0.5 um it is a third of the unit. Units of
+  w = 2 um, l = 0.5 um span 0.947 (fast_cold) to 1.075 (slow_cold) of typical
+  (hand runs of the kit's resistor corners), so a 49.5 ohm target gives 46.9
+  to 53.2 ohm.
+
+RT sized for fast_cold, MT for slow_hot
+  The servo can only lower the end below RT, so RT (w = 3 um, l = 26.6 um)
+  is 47.9 ohm at fast_cold, just over its 46.9 ohm target, and 86.5 ohm at
+  slow_hot. MT must then reach 130 ohm at slow_hot. At the gate end it has
+  only VGT (0.87 V) of Vsg, so it is 60 um, which reaches 98 ohm with its
+  gate at 0.1 V. At the drain end it has VDD, and 30 um reaches it with the
+  gate at 0.14 V.
+
+The m-derived shunt arm could not absorb MT
+  With the plain half-sections the held ends gave 20.60 GHz and 18.6 % of
+  bandwidth gain at tt, against 22.32 GHz and 21.1 % with ideal 49.5 ohm
+  ends (hand-edited copies of the tt deck). The ends' own capacitance (RT
+  and MT, 30 to 60 fF) sits where the 36 fF shunt arm is. Sweeps with MT on
+  (slow_hot) and nearly off (fast_cold): the shunt capacitor at 36, 24, 19
+  and 6 fF, the series arm at 0.55, 0.65, 0.8 and 0.9 of a section. Taking
+  the arm's capacitor down helped at both ends (drain end at 6 fF: 21.42 GHz
+  at tt), and a shorter series arm only lowered the code 00 bandwidth. Each
+  held end is now a series arm alone (``held_end``), 0.8 of a section at the
+  gate end and 0.9 at the drain end, with the end's capacitance as its shunt
+  half. At the four corners that gave 22.67, 20.38, 19.12 and 25.11 GHz,
+  worst S11 -12.40 dB and least K 1.45 (fast_cold).
+
+Three trim units against the tail's headroom
+  With the ends held the bandwidth gain had room, so the trim unit came down
+  at every code by taking fingers off MNT (hand-edited copies of the
+  extracted decks): seven fingers gave 22.2 % at tt and Mt at -11.8 and
+  -55.5 mV over vdss at slow_cold and slow_hot (code 11); five gave 19.9 %
+  and 56.9 and 21.0 mV; four gave 18.1 % and 63.9 and 56.7 mV. MNT is now
+  four fingers. MR2's -66 mV at fast_cold does not depend on the trim and
+  stays in ``signoff/pending``.
+
+The RF model made the schematic view pessimistic
+  With rfmode=1, a schematic device of 28 fingers in one instance took the
+  model's gate resistance offset once for the whole device, and its real
+  input admittance at 21 GHz was 4.3 mS against 0.96 mS for 28 one-finger
+  instances (a hand run of both at tt). The extraction is finger by finger,
+  as drawn, so the schematic view of the whole amplifier now rolls off near
+  8 GHz and serves only DC and low-frequency benches. Every RF figure in the
+  documents is from the extraction.
+
+The op post skipped every RF device
+  ngspice prints the RF model's devices under PSPNQS103VA, and meas/op.tcl
+  read only PSP103VA tables, so M1, M2, Mc and MR2 were silently left out of
+  sat_margin once rfmode=1 was set (fast_cold read 240 mV). The post now
+  reads both kinds, and a test case holds it. It also reads each device's
+  w and l, because the servo's replica PMOS (one 1.5 um finger of MT each)
+  work in triode by design and are picked out by that size.
+
+The servo's operating point did not converge at the cold corners
+  With the servo in the extracted core, ngspice's operating point went
+  through gmin stepping for 12 s at tt and did not finish in 30 minutes at
+  slow_cold and fast_cold (termination and S-parameter benches). A 1 Tohm
+  shunt on every node (``rshunt=1e12`` in the configurations' options)
+  brought slow_cold to 28 s with the same trim voltages to 0.1 mV.
+
+The RF model made every run several times longer
+  The NQS devices took one S-parameter code from 1.5 s to 19 s and a
+  nanosecond of transient from 22 s to 90 s at tt (rusage of hand runs). Each
+  AC analysis recomputes the operating point, which with the servo costs
+  12 s, so the S-parameter bench now alters the trim sources instead of
+  resetting, and sweeps 100 points a decade (bandwidth within 0.01 GHz of
+  the 600-point sweep at tt). The P1dB steps are 1 ns (five cycles measured
+  in each), and the model bench no longer runs the extracted core's own
+  P1dB transient, which the p1db bench already gives.
+

@@ -10,9 +10,14 @@ namespace eval op {
     variable codes {01 10 11}
     # the RF model (rfmode=1) is the NQS build of PSP
     variable kinds {PSP103VA PSPNQS103VA}
+    # The servo's replica PMOS, one 1.5 um finger of a trim device each, work
+    # in triode as the trim devices do. No other device of the core has that
+    # size, and PSP prints a PMOS with the signs of an NMOS, so the size alone
+    # picks them out.
+    variable triode {1.5e-6 0.13e-6}
 }
 
-# list of {code name vds vdss vgs ids}, one a device, from ngspice's show tables
+# list of {code name model vds vdss vgs ids w l}, one a device, from ngspice's show tables
 proc op::devices {text} {
     set code ""
     set kind ""
@@ -36,7 +41,7 @@ proc op::devices {text} {
         }
         set names [lrange $line 1 end]
         set models [lrange [string trim [lindex $lines $i+1]] 1 end]
-        foreach field {vds vdss vgs ids} offset {2 3 4 5} {
+        foreach field {vds vdss vgs ids w l} offset {2 3 4 5 6 7} {
             set row [string trim [lindex $lines $i+$offset]]
             if {[lindex $row 0] ne $field || [llength $row] != [llength $names] + 1} {
                 error "op: line [expr {$i + $offset + 1}] should hold $field for [llength $names] devices: $row"
@@ -48,10 +53,11 @@ proc op::devices {text} {
                 }
             }
         }
-        foreach name $names model $models vds $values(vds) vdss $values(vdss) vgs $values(vgs) ids $values(ids) {
-            lappend found [list $code $name $model $vds $vdss $vgs $ids]
+        foreach name $names model $models vds $values(vds) vdss $values(vdss) vgs $values(vgs) ids $values(ids) \
+                w $values(w) l $values(l) {
+            lappend found [list $code $name $model $vds $vdss $vgs $ids $w $l]
         }
-        incr i 5
+        incr i 7
     }
     return $found
 }
@@ -62,10 +68,12 @@ proc op::worst {devices vdd} {
     variable least_current
     variable switch_share
     variable codes
+    variable triode
+    lassign $triode triode_w triode_l
     set worst {}
     set seen {}
     foreach device $devices {
-        lassign $device code name model vds vdss vgs ids
+        lassign $device code name model vds vdss vgs ids w l
         if {$code ni $seen} {
             lappend seen $code
         }
@@ -73,6 +81,9 @@ proc op::worst {devices vdd} {
             continue
         }
         if {abs($ids) <= $least_current || abs($vgs) >= $switch_share * $vdd} {
+            continue
+        }
+        if {abs($w / $triode_w - 1) < 0.01 && abs($l / $triode_l - 1) < 0.01} {
             continue
         }
         set margin [expr {$vds - $vdss}]

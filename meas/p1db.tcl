@@ -7,10 +7,10 @@ source [file join $here dft.tcl]
 
 namespace eval p1db {
     variable carrier 10e9
-    variable step_time 2e-9
+    variable step_time 1e-9
     variable steps 16
-    # the last half of each step, 10 whole cycles, after the step has settled
-    variable window 1e-9
+    # the last half of each step, 5 whole cycles, after the step has settled
+    variable window 0.5e-9
     # The lowest step is the small-signal reference. It must lie this far
     # below the input 1 dB point, and the next step must agree with it.
     variable margin 15.0

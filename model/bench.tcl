@@ -841,9 +841,9 @@ proc bench::main {} {
     set p1db [deck [file join $root benches p1db.sp]]
     set twotone [deck [file join $root model twotone.sp]]
 
-    # The extracted P1dB transient is the longest, so it starts first
+    # The extracted core's own P1dB is the p1db bench's, so only the model's
+    # transient runs here
     set jobs [list \
-        [dict create name transistor_p1db deck p1db.sp folder [folder transistor_p1db $transistor_circuit p1db.sp $p1db]] \
         [dict create name swing deck swing.sp folder $swing] \
         [dict create name blocks deck blocks.sp after swing folder $blocks then [list bench::derive $blocks $swing $netlist]] \
         [dict create name transistor_taps deck taps.sp folder $transistor_taps] \
@@ -866,7 +866,6 @@ proc bench::main {} {
     sparam_figures [file join $dir model_sparam] [file join $dir transistor_sparam]
     ip3::report [file join $dir model_twotone ip3.dat]
     p1db_figure p1db_model_dbm [file join $dir model_p1db]
-    p1db_figure p1db_transistor_dbm [file join $dir transistor_p1db]
     puts stderr "model bench: [expr {[clock seconds] - $started}] s at [setting SIGNOFF_CORNER]"
 }
 

@@ -3,7 +3,7 @@
 
 set config signoff/crossings/ridgeline.toml
 set crossings {slow_cold_high fast_hot_low fast_wcs slow_bcs}
-set benches {gain_cell comp_cell bias_gen sparam kick}
+set benches {gain_cell comp_cell bias_gen term_servo termination sparam kick}
 set output doc/crossings.rst
 set runs build/crossings
 

@@ -223,9 +223,10 @@ proc synthetic_amplifier {levels transfer {settling {}}} {
     set loads {}
     set omega [expr {2 * acos(-1) * 10e9}]
     set last [expr {[llength $levels] - 1}]
-    for {set i 0} {$i <= 2000 * [llength $levels]} {incr i} {
+    set per_step [expr {round($p1db::step_time / 1e-12)}]
+    for {set i 0} {$i <= $per_step * [llength $levels]} {incr i} {
         set time [expr {$i * 1e-12}]
-        set level [lindex $levels [expr {min($i / 2000, $last)}]]
+        set level [lindex $levels [expr {min($i / $per_step, $last)}]]
         # open-circuit amplitude for the available power in dBm
         set amplitude [expr {sqrt(0.4 * pow(10.0, $level / 10.0))}]
         set source [expr {$amplitude * sin($omega * $time)}]
@@ -503,10 +504,34 @@ trim code 10
        vdss              0.300000
         vgs              0.800000
         ids            0.00600000
+          w                 2e-06
+          l               1.3e-07
 }
     lassign [op::worst [op::devices $text] 1.2] margin code model
     list [format %.4f $margin] $code $model
 } -result {0.0100 10 xdut.xcore.xgain3.x}
+
+proc replica_table {width} {
+    return "
+trim code 10
+
+ PSP103VA: A simulator independent device loaded with OSDI
+     device n.xdut.xcore.x17
+      model xdut.xcore.x17:sg13g2_lv_pmos
+        vds              0.067000
+       vdss              0.250000
+        vgs              0.550000
+        ids            0.00006000
+          w              $width
+          l               1.3e-07
+"
+}
+
+test op-replica {a servo replica PMOS in triode is left out, and a PMOS of another width is judged} -body {
+    set text [op_text op_tables.log]
+    list [format %.4f [lindex [op::worst [op::devices "$text[replica_table 1.5e-06]"] 1.2] 0]] \
+        [format %.4f [lindex [op::worst [op::devices "$text[replica_table 2e-06]"] 1.2] 0]]
+} -result {0.0400 -0.1830}
 
 test op-report {the post prints the margin in mV} -setup {
     set folder [makeDirectory op_run]

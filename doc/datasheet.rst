@@ -14,7 +14,15 @@ frequency and grows toward 20 GHz (frequency-adaptive loss compensation by
 synthetic impedance). Each cell senses the drain line through a capacitor,
 and its source-degenerated NMOS injects the current back into the gate line
 through a second capacitor. A 2-bit static trim sets the cells' current, and
-code 00 turns them off.
+code 00 turns them off. The far end of each line is held near 50 ohm by a
+termination servo, and the signal transistors use the kit's RF model.
+
+.. note::
+
+   The electrical tables and plots below come from the datasheet runs made
+   before the terminations were held and the RF model was set. They have not
+   been run again, and ``signoff/pending`` lists them. The README's results
+   give the current figures, each with its run and view.
 
 Block diagram
 -------------
@@ -112,7 +120,7 @@ Trim codes
    * - 00
      - off
      - 0
-     - plain distributed amplifier
+     - cells off, still loading the taps through Cc1 and Cc2
    * - 01
      - 1 unit
      - 317 uA

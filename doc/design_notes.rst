@@ -661,6 +661,14 @@ The servo's operating point did not converge at the cold corners
   slow_cold and fast_cold (termination and S-parameter benches). A 1 Tohm
   shunt on every node (``rshunt=1e12`` in the configurations' options)
   brought slow_cold to 28 s with the same trim voltages to 0.1 mV.
+  With the servo drawn and extracted inside the core, that shunt made every
+  AC point cost about 10 s in Sparse's factorization (a 28-point sweep took
+  462 s at tt, 14 s without the shunt, whose operating point then took
+  101 s), so neither setting lets the S-parameter bench finish in CI's
+  time. KLU failed the operating point. This is open: the servo's operating
+  point needs to converge in Newton's first pass (a start-up state of its
+  own, or loops that do not need gmin stepping) before the corners can be
+  signed.
 
 The RF model made every run several times longer
   The NQS devices took one S-parameter code from 1.5 s to 19 s and a

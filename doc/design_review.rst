@@ -8,7 +8,10 @@ reading of the plan and the specification later added three cases (R11 to
 R13). A review of the first circuit at every corner, by simulation, added R14
 to R22. The bias and compensation were then changed, and the new plan was
 reviewed against the specification alone, with the cells rebuilt from the
-plan's sizes in ngspice, which added R23 to R27. The table keeps each
+plan's sizes in ngspice, which added R23 to R27. A review of the drawn and
+extracted core, with single runs on copies of its decks, added R28 to R32,
+and a review of the termination servo's plan against the specification
+added R33 to R37. The table keeps each
 failing case, its severity, the fix and the test or run that covers it.
 Where a run is named, its figures are in the README's results and in
 ``doc/design_notes.rst``.
@@ -251,3 +254,89 @@ Where a run is named, its figures are in the README's results and in
        line, and the drain line sections went to 330 pH. Tap 1's missing
        sense load is not padded.
      - rows s22 and bw on the extracted core
+   * - R28
+     - The signal transistors ran the kit's plain model (rfmode=0), with no
+       gate resistance, NQS or substrate resistance. With rfmode=1 on the
+       core, fast_cold gave S11 -9.85 dB, and M2's 6 um fingers were
+       contacted on one side while the model assumes both.
+     - breaks s11
+     - rfmode=1 on M1, M2 and Mc in the schematics, which signoff carries to
+       every extracted finger on their gate nets (grep of the extracted
+       netlist: 321 lines). The gates of M1, M2 and Mc are contacted at both
+       ends. Every row re-closed with the RF model.
+     - rows s11, s22, k_min and bw at every corner on the extraction
+   * - R29
+     - The bandwidth gain is taken against code 00, whose cells still load
+       every tap through Cc1 and Cc2, so it credits the cells with their own
+       loss (at tt, 19.03 GHz without cells against 17.02 GHz at code 00).
+     - hides the technique's real gain
+     - The specification's row stays against code 00. The README and the
+       datasheet say what code 00 is. A reference bench without cells is not
+       built yet and stands in ``signoff/pending``.
+     - README and datasheet text; the pending entry
+   * - R30
+     - The power bench averaged at 3.5 to 4 us, before the bias settled, and
+       read about 3.4 mW low.
+     - minor, power
+     - The bench averages from 12 to 14 us and prints no power when the
+       current drifts 0.5 % or more between the window's halves.
+     - row power
+   * - R31
+     - The comp_cell bench biased its cell from ideal sources with INJ at
+       0.6 V, and startup_block ramped IREF with VDD behind an ideal 1.5 ohm
+       feed. MR1, which sets 30 mA at 28:1, was one finger with no dummies
+       far from its mirror.
+     - hides headroom and start-up faults
+     - The comp_cell bench takes VBN and VBC from bias_gen with the
+       amplifier's loads. startup_block has IREF 1 us after the supply and
+       the bond wire and bias tee as its drain feed. MR1 is two 2 um fingers
+       with a dummy on each side, beside gain cell 1.
+     - rows comp_floor, comp_lift, comp_linearity, startup_block
+   * - R32
+     - The rsil ends reach 67 ohm at slow_hot and 37 ohm at fast_cold, and
+       their 3100 ppm/K alone takes the hot end 1.38 times the cold one
+       against the 1.23 that the bandwidth and S11 allow. The extracted
+       bandwidth at slow_hot was 8.31 GHz.
+     - blocks bw at slow_hot
+     - Each end is RT with a trim PMOS MT across it, held by the servo at a
+       multiple of short rppd units (46.9 to 53.2 ohm over the corners).
+     - rows bw, bw_range, term_gate, term_drain
+   * - R33
+     - A gate-channel leg returning 10 uA through VGT (about 12 kohm) moves
+       it 0.12 V and cuts M1's gm about 30 %.
+     - breaks s21_1g
+     - VGT drives one MOS gate of the servo. The gate channel's bridge is fed
+       from VDD and its current set by a sink that a VGT buffer drives.
+     - own row servo_vgt (term_servo bench); row s21_1g at slow_cold
+   * - R34
+     - At slow_hot the gate end's MT must reach about 130 ohm with only VGT
+       of Vsg, which a five-transistor OTA (0.43 V floor) or a folded cascode
+       (0.25 V) cannot give.
+     - breaks bw at slow_hot
+     - Each OTA ends in a PMOS common-source stage with an rhigh load, which
+       swings from 0 V to VDD less 20 mV. The drain channel's input pair runs
+       on rppd loads, so its inputs can sit near VDD.
+     - rows term_gate, term_drain; make crossings
+   * - R35
+     - MT adds 30 to 60 fF at each end, more than the m-derived shunt arm
+       could absorb.
+     - cuts the S11 margin
+     - Each held end is a series arm alone, with the end's capacitance as
+       its shunt half (``doc/design_notes.rst``).
+     - rows s11, s22 at slow_hot and fast_cold, and their range rows
+   * - R36
+     - The budget left no room for the servo's own error, and the mismatch
+       runs were at tt only.
+     - takes the bandwidth margin at slow_hot
+     - The target sits at 52.1 ohm at slow_hot, 2.9 ohm inside the limit.
+       The error budget of 1.5 % at 3 sigma is missed (3.5 % and 4.4 % in a
+       hand run) and stands in ``signoff/pending``.
+     - rows term_gate_mismatch, term_drain_mismatch (20 samples at slow_hot)
+   * - R37
+     - A smaller code 11 alone cannot clear the saturation-margin row, and
+       MR2 stays at -66 mV at fast_cold whatever the servo does.
+     - fails the own row sat_margin
+     - The trim unit came down at every code (four MNT fingers). The tails
+       keep 56.7 mV or more. MR2 needs a bias of its own and stands in
+       ``signoff/pending``.
+     - op bench, own row sat_margin

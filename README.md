@@ -35,6 +35,22 @@ Each gain cell is a common-source NMOS (56 um) under a common-gate cascode (168 
 
 ## Results
 
+The held terminations, the servo and the RF model have not yet completed a signoff run: the servo's operating point and the extracted amplifier's AC solve are too slow for CI's time, and `signoff/pending` says so (sim_time). The figures that were run are these, all on the extracted core at code 10 with the trim unit at four MNT fingers:
+
+| Figure | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| S21 at 1 GHz (dB) | 10.84 | 10.52 | 9.14 | 11.69 |
+| -3 dB bandwidth from 1 GHz (GHz) | 21.92 | 19.45 | 18.59 | 24.55 |
+| bandwidth gain over code 00 (%) | 18.15 | 20.79 | 13.84 | 14.06 |
+| worst S11, 0.5 to 10 GHz (dB) | -13.26 | -13.53 | -13.80 | -12.49 |
+| worst S22, 0.5 to 10 GHz (dB) | -15.27 | -15.23 | -17.72 | -13.94 |
+| least K, all codes | 1.87 | 1.89 | 2.45 | 1.55 |
+| least Vds less vdss, codes 01 to 11 (mV) | 102.4 | 63.9 | 56.7 | **-66.2** |
+
+These are `signoff sim signoff/ridgeline.toml sparam` and `op` at each corner with the trim voltages held by bench sources at the values that the servo gives (0.275/0.484 V, 0.297/0.363, 0.198/0.143 and 0.44/0.88 V for VTRIMG/VTRIMD), before the servo was drawn. With the servo itself in place (as a schematic beside the extracted core), tt gave 22.18 GHz, 17.4 % of bandwidth gain, S11 -13.28 dB, S22 -15.02 dB and K 1.86, and the termination bench gave 49.54 and 49.30 ohm for the gate and drain ends. The servo's own bench figures at the four corners are in `doc/design_notes.rst` (Termination servo).
+
+The table below is from the last signoff run before these changes (rsil terminations, the plain transistor model), kept for comparison.
+
 Every figure below comes from `signoff run signoff/ridgeline.toml` at code 10 unless stated, in two views. The extracted view (E) is what CI signs: da_core is the capacitance-only extraction of the drawn core, and the lines, terminations, decoupling and the trim decoder (as kit standard-cell transistors) stay in the top netlist. The schematic view (S) is the same run with da_core's layout taken out of the configuration, so the core is its leaf schematics with no wire loads at all. The binding rows are judged on E. The model view (M) is the same top netlist with the Verilog-A stage models in place of da_core, with parameters taken by the model bench from block runs at the same corner (see Stage model below).
 
 | Figure | Limit | tt S | tt E | tt M | slow_cold S | slow_cold E | slow_cold M | slow_hot S | slow_hot E | slow_hot M | fast_cold S | fast_cold E | fast_cold M |
@@ -117,7 +133,7 @@ The servo sits left of the bias generator, 341 by 229 um. Its rows hold the tail
 
 ## Crossings
 
-The specification's crossings (slow and cold at 1.32 V, fast and hot at 1.08 V, fast transistors with wcs passives, slow transistors with bcs passives) are run outside CI by `make crossings`, which writes `doc/crossings.rst`. Every block bench works at every crossing. On the extracted core the bandwidth is 14.63 GHz at the fast, hot, 1.08 V crossing, where the rsil ends reach 59 ohm as they do at slow_hot, and that miss is listed in `signoff/pending`. K stays at 1.68 or more at every crossing.
+The specification's crossings (slow and cold at 1.32 V, fast and hot at 1.08 V, fast transistors with wcs passives, slow transistors with bcs passives) are run outside CI by `make crossings`, which writes `doc/crossings.rst`. Every block bench works at every crossing. `doc/crossings.rst` is from the design with rsil terminations, where the fast, hot, 1.08 V crossing gave 14.63 GHz. The crossings have not been run again on the held design (`signoff/pending`).
 
 ## Building and testing
 

@@ -664,11 +664,14 @@ The servo's operating point did not converge at the cold corners
   With the servo drawn and extracted inside the core, that shunt made every
   AC point cost about 10 s in Sparse's factorization (a 28-point sweep took
   462 s at tt, 14 s without the shunt, whose operating point then took
-  101 s), so neither setting lets the S-parameter bench finish in CI's
-  time. KLU failed the operating point. This is open: the servo's operating
-  point needs to converge in Newton's first pass (a start-up state of its
-  own, or loops that do not need gmin stepping) before the corners can be
-  signed.
+  101 s). KLU failed the operating point. Sparse was pivoting again at every
+  point, so the configurations now set pivrel=1e-9 and pivtol=1e-30 beside
+  the shunt: the same 28-point sweep took 10.5 s, and every S-parameter
+  agreed with the unshunted run within 0.001 dB (hand runs of the tt deck).
+  The operating point still takes about 40 s of gmin stepping at tt, and
+  every AC analysis repeats it, so the servo's operating point should
+  converge in Newton's first pass (a start-up state of its own, or loops
+  that do not need gmin stepping).
 
 The RF model made every run several times longer
   The NQS devices took one S-parameter code from 1.5 s to 19 s and a

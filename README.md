@@ -35,7 +35,18 @@ Each gain cell is a common-source NMOS (56 um) under a common-gate cascode (168 
 
 ## Results
 
-The held terminations, the servo and the RF model have not yet completed a signoff run: the servo's operating point and the extracted amplifier's AC solve are too slow for CI's time, and `signoff/pending` says so (sim_time). The figures that were run are these, all on the extracted core at code 10 with the trim unit at four MNT fingers:
+`signoff run signoff/core.toml` passes on the held design (DRC, LVS, extraction, the planted layout fault, and the bandwidth at every corner). Its S-parameter runs, with the servo drawn and extracted inside da_core and the RF model on every finger, give at code 10:
+
+| Figure | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| S21 at 1 GHz (dB) | 10.76 | 10.43 | 9.09 | 11.68 |
+| -3 dB bandwidth from 1 GHz (GHz) | 21.66 | 19.27 | 18.20 | 24.03 |
+| bandwidth gain over code 00 (%) | 17.87 | 20.82 | 14.04 | 14.10 |
+| worst S11, 0.5 to 10 GHz (dB) | -13.17 | -13.56 | -13.72 | -12.40 |
+| worst S22, 0.5 to 10 GHz (dB) | -16.21 | -16.12 | -18.83 | -15.02 |
+| least K, all codes | 1.94 | 1.96 | 2.53 | 1.62 |
+
+`signoff run signoff/ridgeline.toml` has not completed on the held design: the servo's operating point and the extracted amplifier's AC solve make its benches too slow for CI's time, and `signoff/pending` says so (sim_time). Earlier runs of the ridgeline benches, before the servo was drawn, on the extracted core at code 10 with the trim unit at four MNT fingers:
 
 | Figure | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|

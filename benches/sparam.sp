@@ -7,8 +7,8 @@ Cblock out load 10n
 Vport2 load 0 dc 0 ac 0 portnum 2 z0 50
 
 * The trim pins are driven by altering their sources rather than by
-* alterparam and reset, so each code's operating point starts from the last
-* one. A fresh one takes the servo's loops through gmin stepping each time.
+* alterparam and reset, so the deck is not parsed again for each code. Each
+* sp still computes its own operating point.
 .control
 op
 let vtop = v(supply)

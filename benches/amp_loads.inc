@@ -1,13 +1,15 @@
 * amp_loads: ridgeline_da around one bias generator, for the block benches
 * It copies netlist/ridgeline_da.spice with da_core opened up, and must
-* follow both. The bias generator and the trim decoder are left out, and so is
+* follow both. The termination servo is in, on the bench's IREF as in da_core.
+* The bias generator and the trim decoder are left out, and so is
 * compensation cell 2, which the bench places itself on D2 and G2 (as a load
 * or as the cell under test). The gain cells return through VGAIN and the
 * compensation cells take VCOMP, so that the bench can meter each.
 .include ../netlist/coil.spice
 .include ../netlist/mderived_end.spice
+.include ../netlist/term_end.spice
 
-.subckt amp_loads IN OUT G2 D2 VGT VCAS VBC VBN VDD VCOMP VGAIN VSS
+.subckt amp_loads IN OUT G2 D2 IREF VGT VCAS VBC VBN VDD VCOMP VGAIN VSS
 
 * input DC block
 XCin1 IN GIN VSS cap_rfcmim w=70e-6 l=70e-6 wfeed=5e-6
@@ -20,8 +22,8 @@ XLg12 G1 G2 coil l=300p
 XLg23 G2 G3 coil l=300p
 XLg34 G3 G4 coil l=300p
 XLg45 G4 G5 coil l=300p
-XendGout G5 GT VSS mderived_end lline=300p
-XRgt GT VGT VSS rsil w=3e-6 l=20.2e-6 m=1 b=0
+XendGout G5 GT VSS held_end lline=300p kser=0.8
+Xtermg GT VGT VTRIMG VSS term_gate
 
 * VGT decoupling
 XCvgt1 VGT VSS cap_cmim w=70e-6 l=70e-6 m=1
@@ -34,13 +36,13 @@ XCvgt7 VGT VSS cap_cmim w=70e-6 l=70e-6 m=1
 XCvgt8 VGT VSS cap_cmim w=70e-6 l=70e-6 m=1
 
 * drain line
-XendDin D1 DT VSS mderived_end lline=330p
+XendDin D1 DT VSS held_end lline=330p kser=0.9
 XLd12 D1 D2 coil l=330p
 XLd23 D2 D3 coil l=330p
 XLd34 D3 D4 coil l=330p
 XLd45 D4 D5 coil l=330p
 XendDout D5 OUT VSS mderived_end lline=330p
-XRdt DT VDD VSS rsil w=3e-6 l=20.2e-6 m=1 b=0
+Xtermd DT VDD VTRIMD VSS term_drain
 
 * local decoupling at the drain termination
 XCdt1 VDD VSS cap_cmim w=70e-6 l=70e-6 m=1
@@ -70,6 +72,9 @@ Xgain5 G5 D5 VCAS VGAIN gain_cell
 Xcomp3 D3 G3 VBC VBN VCOMP VSS comp_cell
 Xcomp4 D4 G4 VBC VBN VCOMP VSS comp_cell
 Xcomp5 D5 G5 VBC VBN VCOMP VSS comp_cell
+
+* da_core: termination servo
+Xservo IREF VGT VTRIMG VTRIMD VTRIMG VTRIMD VDD VSS term_servo
 
 * da_core: tap padding
 XpadG1 G1 VSS cap_cmim w=3.0e-6 l=3.0e-6 m=1

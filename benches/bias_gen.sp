@@ -36,7 +36,7 @@ Vcomp vdd vdd_comp 0
 Vgain gain_return 0 0
 
 Xdut iref en0 en1 en2 off vgt vcas vbc vbn vdd_bias 0 bias_gen
-Xloads in out g2 d2 vgt vcas vbc vbn vdd vdd_comp gain_return 0 amp_loads
+Xloads in out g2 d2 iref vgt vcas vbc vbn vdd vdd_comp gain_return 0 amp_loads
 Xcomp2 d2 g2 vbc vbn vdd_comp 0 comp_cell
 
 .control

@@ -30,7 +30,7 @@ Voff off_drive 0 {vdd*(1 - max(tr1, tr0))}
 Roff off_drive off 1k
 
 Xbias iref en0 en1 en2 off vgt vcas vbc vbn vdd 0 bias_gen
-Xloads in out g2 d2 vgt vcas vbc vbn vdd vdd 0 0 amp_loads
+Xloads in out g2 d2 iref vgt vcas vbc vbn vdd vdd 0 0 amp_loads
 
 * SENSE at the drain line's DC, about 47 mV under VDD, from a 25 ohm source
 Vsense sense_src 0 dc {vdd-0.047} ac 1

@@ -8,14 +8,15 @@ Vport2 load 0 dc 0 ac 0 portnum 2 z0 50
 
 * The trim pins are driven by altering their sources rather than by
 * alterparam and reset, so the deck is not parsed again for each code. Each
-* sp still computes its own operating point.
+* sp computes its own operating point, so the supply level comes from a
+* parameter and not from an operating point of its own.
+.csparam vtop = {vdd}
+
 .control
-op
-let vtop = v(supply)
 foreach t1 0 1
  foreach t0 0 1
-  let level1 = $t1 * op1.vtop
-  let level0 = $t0 * op1.vtop
+  let level1 = $t1 * vtop
+  let level0 = $t0 * vtop
   alter vtrim1 dc = $&level1
   alter vtrim0 dc = $&level0
   sp dec 100 100e6 60e9

@@ -683,3 +683,24 @@ The RF model made every run several times longer
   in each), and the model bench no longer runs the extracted core's own
   P1dB transient, which the p1db bench already gives.
 
+  KLU was tried once more on the drawn servo. It gave the same S-parameters
+  to 1e-6 and a transient time point three times faster, but its operating
+  point failed every stepping at code 01 (tt) and at slow_cold and fast_cold
+  (the p1db deck's operating point), so Sparse stays. The P1dB transient
+  takes about 9,400 time points at 2 ps, 69 s a nanosecond at tt on a loaded
+  machine, so the p1db bench is allowed 60 minutes a run.
+
+The supply ramp stalled the power bench
+  The power bench ramped the supply from 0 V and averaged from 12 to 14 us.
+  On the held design it did not finish in 30 minutes at tt. A saved run
+  showed why: from about 110 ns, once the ramp is over and the bias starts
+  to move, every node moves smoothly (VTRIMD at 6 V/us, no ringing), yet
+  ngspice takes steps of about 0.3 ps, so 1 us alone did not finish in 12
+  minutes. The same run with rfmode=0 was no faster. The bench now starts
+  its transient at the operating point of code 11, with the supply and IREF
+  on, and averages from 1 to 2 us. The two halves of the window still have
+  to agree within 0.5 %, which shows that the operating point is the settled
+  state. It gives 38.62 mW at tt with the halves 0.00016 % apart, and runs in
+  66 s (``signoff sim signoff/ridgeline.toml power --corner tt``). Start-up
+  from the ramp is left to the start-up benches.
+

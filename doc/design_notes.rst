@@ -673,6 +673,61 @@ The servo's operating point did not converge at the cold corners
   converge in Newton's first pass (a start-up state of its own, or loops
   that do not need gmin stepping).
 
+Newton's first pass fails in the servo's loops
+  Plain Newton does not find the operating point with the servo in place, on
+  either view. At tt on the extraction (17,284 equations) the op bench's
+  deck at code 10 took 1,629 iterations and 42 s of dynamic gmin stepping,
+  and its codes 01 and 11 did not converge at all, through gmin stepping,
+  source stepping and the transient operating point (15 min 48 s for the
+  run). With the servo's devices and wiring taken out of that deck and
+  VTRIMG and VTRIMD held by sources at its values, Newton alone converged in
+  43 iterations and 1.2 s, with VGT unchanged (hand runs of the signoff
+  deck). On the schematic the same operating point takes 3,011 iterations
+  and 5.8 s.
+
+  A flat copy of the bias generator, the servo and both ends, run at tt with
+  Newton alone (itl1 = 100, gmin and source stepping off), fails the same
+  way, so the lines play no part. Each of the servo's three loops defeats
+  Newton by itself: the VGT buffer (MIDG through FX, MF8 and MF9 to MLG),
+  the gate channel and the drain channel. A loop whose actuator is held by a
+  source (MLG's, MRG's or MRD's gate) converges in 33 to 44 iterations, and
+  the buffer with MLG's gate held, open loop, still takes 102. Newton needs
+  11 iterations from the gmin-stepped solution, and a DC sweep of the supply
+  from 0 V reaches the same point with no jump, so there is no second
+  operating point to remove. Nodesets on FX, GX and DX at their final values
+  help the flat copy (81 iterations) but not the extraction, and values
+  0.1 V away do not help. KLU against Sparse, the pivot settings, rshunt,
+  and the model's gate current, GIDL and impact ionization turned off
+  changed nothing.
+
+  We read this as a model limit that the design runs into. The kit's PSP103
+  and r3_cmc have no $limit, so ngspice takes every Newton step in full. In
+  a loop with a gain of several thousand, a saturated stage leaves the
+  Jacobian with no loop gain, and each step throws the loop from one
+  saturated state to the other. Every change that let a loop converge in
+  the flat copy did so by taking it out of regulation:
+
+  * An rppd source resistor on GM8, DM8 or MF8 (20 to 80 kohm), or MF8 cut
+    from 40 to 4 um. Single loops converged in 40 to 70 iterations, but GX,
+    DX or FX fell 100 to 200 mV under the mirror diode, the second pair left
+    saturation and the inputs sat 1.7 to 8 mV apart, several percent on an
+    end. With the three loops together it failed.
+  * A resistor from each second pair's output to its mirror diode (300, 100
+    and 50 kohm), which lowers the DC gain. At 50 kohm each loop converged
+    alone in 34 to 66 iterations with 1.4 to 7.6 mV of error, and the three
+    together failed.
+  * A series resistor from GM8 and DM8 to VTRIMG and VTRIMD (67 and 15 kohm,
+    then 100 and 30 kohm), which keeps the trim lines under the replicas'
+    turn-off without moving GX or DX. Also an IREF-mirrored PMOS of 11 or
+    22 uA in the source of each output device, and antenna diodes, whose
+    SPICE model does limit, from every high-impedance node of the OTAs to
+    both rails. None converged.
+
+  The design is unchanged. A servo that converges in Newton's first pass
+  needs loops that keep some gain when a stage saturates, or fewer
+  high-gain nodes, which means a new channel structure. It has not been
+  tried.
+
 The RF model made every run several times longer
   The NQS devices took one S-parameter code from 1.5 s to 19 s and a
   nanosecond of transient from 22 s to 90 s at tt (rusage of hand runs). Each

@@ -675,15 +675,16 @@ The servo's operating point did not converge at the cold corners
 
 Newton's first pass fails in the servo's loops
   Plain Newton does not find the operating point with the servo in place, on
-  either view. At tt on the extraction (17,284 equations) the op bench's
-  deck at code 10 took 1,629 iterations and 42 s of dynamic gmin stepping,
-  and its codes 01 and 11 did not converge at all, through gmin stepping,
-  source stepping and the transient operating point (15 min 48 s for the
-  run). With the servo's devices and wiring taken out of that deck and
-  VTRIMG and VTRIMD held by sources at its values, Newton alone converged in
-  43 iterations and 1.2 s, with VGT unchanged (hand runs of the signoff
-  deck). On the schematic the same operating point takes 3,011 iterations
-  and 5.8 s.
+  either view. At tt on the extraction (17,284 equations) with KLU, the op
+  bench's deck at code 10 took 1,629 iterations and 42 s of dynamic gmin
+  stepping, and its codes 01 and 11 did not converge at all, through gmin
+  stepping, source stepping and the transient operating point (15 min 48 s
+  for the run). With Sparse, the configurations' solver again, code 10 took
+  626 iterations and 24 s of gmin stepping. With the servo's devices and
+  wiring taken out of that deck and VTRIMG and VTRIMD held by sources at the
+  servo's values, Newton alone converged in 43 iterations and 1.2 s, with
+  VGT unchanged (hand runs of the signoff deck). On the schematic with KLU
+  the same operating point takes 3,011 iterations and 5.8 s.
 
   A flat copy of the bias generator, the servo and both ends, run at tt with
   Newton alone (itl1 = 100, gmin and source stepping off), fails the same
@@ -697,15 +698,16 @@ Newton's first pass fails in the servo's loops
   operating point to remove. Nodesets on FX, GX and DX at their final values
   help the flat copy (81 iterations) but not the extraction, and values
   0.1 V away do not help. KLU against Sparse, the pivot settings, rshunt,
-  and the model's gate current, GIDL and impact ionization turned off
-  changed nothing.
+  ideal resistors in place of the kit's, and the model's gate current, GIDL
+  and impact ionization turned off changed nothing.
 
   We read this as a model limit that the design runs into. The kit's PSP103
   and r3_cmc have no $limit, so ngspice takes every Newton step in full. In
   a loop with a gain of several thousand, a saturated stage leaves the
   Jacobian with no loop gain, and each step throws the loop from one
   saturated state to the other. Every change that let a loop converge in
-  the flat copy did so by taking it out of regulation:
+  the flat copy took it out of regulation or cut its gain until the ends
+  moved by several percent:
 
   * An rppd source resistor on GM8, DM8 or MF8 (20 to 80 kohm), or MF8 cut
     from 40 to 4 um. Single loops converged in 40 to 70 iterations, but GX,

@@ -725,6 +725,12 @@ Newton's first pass fails in the servo's loops
     SPICE model does limit, from every high-impedance node of the OTAs to
     both rails. None converged.
 
+  As a check of that reading, an ideal transconductance from each channel's
+  pair inputs into its output (0.2 or 2 mS), which adds loop gain where the
+  OTA saturates and nothing at balance, let the drain channel alone converge
+  in 33 to 61 iterations, balanced as before. With the three channels
+  together it did not.
+
   The design is unchanged. A servo that converges in Newton's first pass
   needs loops that keep some gain when a stage saturates, or fewer
   high-gain nodes, which means a new channel structure. It has not been

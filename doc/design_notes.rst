@@ -729,8 +729,8 @@ Newton's first pass fails in the servo's loops
   pair inputs into its output (0.2 or 2 mS), which adds loop gain where the
   OTA saturates and nothing at balance, let the drain channel alone converge
   in 33 to 61 iterations, balanced as before. With the three channels
-  together only 20 mS did (91 iterations), a path with a gain near 2,000
-  into the trim lines' 100 kohm that never saturates, which no real stage
+  together only 20 mS did (91 iterations). On the trim lines' 100 kohm
+  that is a gain near 2,000 that never saturates, which no real stage
   gives.
 
   The design is unchanged. A servo that converges in Newton's first pass

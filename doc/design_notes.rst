@@ -756,16 +756,16 @@ The RF model made every run several times longer
   machine, so the p1db bench is allowed 60 minutes a run.
 
 The supply ramp stalled the power bench
-  The power bench ramped the supply from 0 V and averaged from 12 to 14 us.
-  On the held design it did not finish in 30 minutes at tt. A saved run
-  showed why: from about 110 ns, once the ramp is over and the bias starts
-  to move, every node moves smoothly (VTRIMD at 6 V/us, no ringing), yet
-  ngspice takes steps of about 0.3 ps, so 1 us alone did not finish in 12
-  minutes. The same run with rfmode=0 was no faster. The bench now starts
-  its transient at the operating point of code 11, with the supply and IREF
-  on, and averages from 1 to 2 us. The two halves of the window still have
-  to agree within 0.5 %, which shows that the operating point is the settled
-  state. It gives 38.62 mW at tt with the halves 0.00016 % apart, and runs in
-  66 s (``signoff sim signoff/ridgeline.toml power --corner tt``). Start-up
-  from the ramp is left to the start-up benches.
+  The power bench ramped the supply from 0 V with IREF already on and
+  averaged from 12 to 14 us. On the held design it did not finish in 30
+  minutes at tt. A saved run showed why: from about 110 ns, once the ramp is
+  over and the bias starts to move, every node moves smoothly (VTRIMD at
+  6 V/us, no ringing), yet ngspice takes steps of about 0.3 ps, and 1 us
+  alone did not finish in 12 minutes. The same run with rfmode=0 had not
+  reached 150 ns after 7 minutes either. The start-up bench, whose IREF
+  arrives 1 us after the supply, ran its 21 us in 6.4 minutes. The power
+  bench now sequences IREF the same way and averages from 13.1 to 15.1 us,
+  12 us after IREF. It gives 38.62 mW at tt with the halves 0.00034 % apart
+  in 4.9 minutes (``signoff sim signoff/ridgeline.toml power --corner tt``),
+  the same as a transient started at the operating point of code 11.
 

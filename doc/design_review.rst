@@ -278,10 +278,9 @@ Where a run is named, its figures are in the README's results and in
      - The power bench averaged at 3.5 to 4 us, before the bias settled, and
        read about 3.4 mW low.
      - minor, power
-     - The bench starts at the settled operating point of code 11 and prints
-       no power when the current drifts 0.5 % or more between the halves of
-       its 1 to 2 us window (a supply ramp of the held design takes steps of
-       0.3 ps and cannot reach 12 us in CI). Start-up has its own benches.
+     - IREF arrives 1 us after the supply ramp, the bench averages from 12
+       to 14 us after IREF and prints no power when the current drifts
+       0.5 % or more between the window's halves.
      - row power
    * - R31
      - The comp_cell bench biased its cell from ideal sources with INJ at

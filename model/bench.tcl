@@ -301,6 +301,136 @@ proc bench::saturation_current {folder gm} {
     error [format "model bench: the gain cell compresses by less than 1 dB up to %.2f V of gate swing" [lindex $swings end]]
 }
 
+# Cells as drawn
+
+# a SPICE number with its scale suffix
+proc bench::si {word} {
+    set scale [dict create a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9]
+    if {[string is double -strict $word]} {
+        return $word
+    }
+    if {[regexp -nocase {^([-+0-9.e]+)(meg|[afpnumkg])$} $word -> number unit] && [string is double -strict $number]} {
+        return [expr {$number * [dict get $scale [string tolower $unit]]}]
+    }
+    error "model bench: '$word' is not a number"
+}
+
+proc bench::subckt_body {text name} {
+    set body {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$name\\s+(.*)$" $line -> pins]} {
+            set inside 1
+            set header $pins
+            continue
+        }
+        if {$inside && [regexp -nocase {^\.ends} $line]} {
+            return [list $header $body]
+        }
+        if {$inside} {
+            lappend body $line
+        }
+    }
+    error "model bench: no subcircuit $name in the netlist"
+}
+
+proc bench::device_parameters {words} {
+    set result [dict create]
+    foreach word $words {
+        if {[regexp {^(\w+)=(\S+)$} $word -> name value]} {
+            dict set result [string tolower $name] $value
+        }
+    }
+    return $result
+}
+
+# a net of the cell by its name in the extracted core: pins as mapped, the
+# rest as the extraction flattens them (xgain3_s2)
+proc bench::core_net {map prefix index net} {
+    set net [string tolower $net]
+    if {[dict exists $map $net]} {
+        return [dict get $map $net]
+    }
+    return x$prefix${index}_$net
+}
+
+# The RF model adds its gate offset resistance (rgo, 40 ohm) once per
+# instance, so the schematic's M1 of 28 fingers in one instance has it whole,
+# where the extraction, one instance a finger, has a 28th of it. The block
+# runs therefore use the cell as drawn: each RF device of the schematic
+# becomes one finger with m set to the count of its fingers in cell number
+# index of the extracted core, with their mean junction areas and
+# pre_layout=0. A finger drawn reversed is counted with its drain and source
+# swapped back. Other devices are kept as the schematic has them.
+proc bench::drawn_cell {netlist cell prefix index pins} {
+    set text [read_text $netlist]
+    lassign [subckt_body $text $cell] header body
+    lassign [subckt_body $text da_core] -> core
+
+    set map [dict create]
+    foreach {pin net} $pins {
+        dict set map [string tolower $pin] [string tolower $net]
+    }
+    set lines [list "* $cell as drawn, from [file tail $netlist]" ".subckt ${cell}_drawn $header"]
+    foreach line $body {
+        set words [regexp -all -inline {\S+} $line]
+        set parameters [device_parameters [lrange $words 6 end]]
+        if {![regexp -nocase {^x} [lindex $words 0]] || ![string match -nocase sg13_*_?mos [lindex $words 5]]
+                || ![dict exists $parameters rfmode] || [dict get $parameters rfmode] != 1} {
+            lappend lines $line
+            continue
+        }
+        lassign [lrange $words 0 5] name drain gate source bulk model
+        lassign [lmap net [list $drain $gate $source $bulk] {core_net $map $prefix $index $net}] core_drain core_gate core_source core_bulk
+        set copies [expr {[dict exists $parameters m] ? [dict get $parameters m] : 1}]
+        set width [expr {[si [dict get $parameters w]] * $copies}]
+        set fingers [expr {[dict get $parameters ng] * $copies}]
+
+        set count 0
+        set areas [dict create as 0.0 ad 0.0 ps 0.0 pd 0.0]
+        foreach core_line $core {
+            set found [regexp -inline -all {\S+} $core_line]
+            if {[llength $found] < 6 || ![string equal -nocase [lindex $found 5] $model]} {
+                continue
+            }
+            lassign [lmap word [lrange $found 1 4] {string tolower $word}] d g s b
+            if {$g ne $core_gate || $b ne $core_bulk} {
+                continue
+            }
+            if {$d eq $core_drain && $s eq $core_source} {
+                set flip 0
+            } elseif {$d eq $core_source && $s eq $core_drain} {
+                set flip 1
+            } else {
+                continue
+            }
+            set finger [device_parameters [lrange $found 6 end]]
+            if {abs([si [dict get $finger l]] - [si [dict get $parameters l]]) > 1e-9} {
+                continue
+            }
+            set finger_width [si [dict get $finger w]]
+            incr count
+            foreach {own other} {as ad ps pd} {
+                set name_own [expr {$flip ? $other : $own}]
+                set name_other [expr {$flip ? $own : $other}]
+                dict set areas $own [expr {[dict get $areas $own] + [si [dict get $finger $name_own]]}]
+                dict set areas $other [expr {[dict get $areas $other] + [si [dict get $finger $name_other]]}]
+            }
+        }
+        if {$count != $fingers || ($count && abs($count * $finger_width - $width) > 1e-9)} {
+            error "model bench: $name of $cell has $fingers fingers in the schematic, but cell $index of the extraction has $count of its gate, drain and source"
+        }
+        set values {}
+        foreach key {as ad ps pd} {
+            lappend values [format "%s=%.6g" $key [expr {[dict get $areas $key] / $count}]]
+        }
+        lappend lines [format "%s %s %s %s %s %s w=%.6g l=%s ng=1 m=%d %s pre_layout=0 rfmode=1" \
+            $name $drain $gate $source $bulk $model $finger_width [dict get $parameters l] $count [join $values]]
+    }
+    lappend lines ".ends ${cell}_drawn"
+    return "[join $lines \n]\n"
+}
+
 # Wiring of the extracted core
 
 proc bench::farads {word} {
@@ -833,8 +963,12 @@ proc bench::main {} {
     set taps_transistor [read_text [file join $root model taps.sp]]
     set taps_model [string map {" da_core\n" " model_core\n"} $taps_transistor]
 
-    set blocks [folder blocks [list $header $netlist [file join $root netlist term_end.spice]] blocks.sp [read_text [file join $root model blocks.sp]]]
-    set swing [folder swing [list $header $netlist] swing.sp [read_text [file join $root model swing.sp]]]
+    # gain cell 3 and comp cell 3, the middle of the row, as drawn
+    set drawn [file join $dir drawn_cells.spice]
+    write_text $drawn "[drawn_cell $netlist gain_cell gain 3 {G G3 D D3 VCAS vcas VSS VSS}]\n[drawn_cell $netlist comp_cell comp 3 {SENSE D3 INJ G3 VBC vbc VBN vbn VDD VDD VSS VSS}]"
+
+    set blocks [folder blocks [list $header $netlist $drawn [file join $root netlist term_end.spice]] blocks.sp [read_text [file join $root model blocks.sp]]]
+    set swing [folder swing [list $header $netlist $drawn] swing.sp [read_text [file join $root model swing.sp]]]
     set transistor_taps [folder transistor_taps [list $header $netlist] taps.sp $taps_transistor]
     set model_taps [folder model_taps [list $header [file join $dir model_params.spice] $core] taps.sp $taps_model]
     set sparam [deck [file join $root benches sparam.sp]]

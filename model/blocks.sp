@@ -4,7 +4,10 @@ ridgeline-amp model: gain_cell and comp_cell block runs at the bias of bias_gen
 * Each cell has its own bias generator at its trim code, with the EN levels
 * that the decoder gives and the amplifier's VGT decoupling. Cells see the
 * line levels of the amplifier: the drain line 70 mV under VDD, the gate line
-* at VGT through a coil.
+* at VGT through a coil. The gain and comp cells are the bench's drawn
+* copies (gain_cell_drawn, comp_cell_drawn), whose RF devices are split into
+* the extraction's fingers, because the RF model puts its gate offset
+* resistance in every instance once.
 .subckt trim_bias VGT VCAS VBC VBN VDD VSS t1=1 t0=0
 Iref VDD iref 100u
 Ven0 en0 VSS {vdd*max(t1, t0)}
@@ -23,7 +26,7 @@ Rgate gsrc gac 25
 Cgate gac g 100n
 Lgate vgt g 10u
 Vdrain d VSS dc {vdd-0.07} ac 0
-Xdut g d vcas VSS gain_cell
+Xdut g d vcas VSS gain_cell_drawn
 .ends
 
 * gain cell with its drain driven and its gate held by 25 ohm
@@ -33,7 +36,7 @@ Rgate gac VSS 25
 Cgate gac g 100n
 Lgate vgt g 10u
 Vdrain d VSS dc {vdd-0.07} ac 1
-Xdut g d vcas VSS gain_cell
+Xdut g d vcas VSS gain_cell_drawn
 .ends
 
 * gain cell with a test current into VCAS, its cascode's gate
@@ -43,7 +46,7 @@ Rgate gac VSS 25
 Cgate gac g 100n
 Lgate vgt g 10u
 Vdrain d VSS dc {vdd-0.07} ac 0
-Xdut g d vcas VSS gain_cell
+Xdut g d vcas VSS gain_cell_drawn
 Icas VSS vcas dc 0 ac 1
 .ends
 
@@ -54,7 +57,7 @@ Rgate gac VSS 25
 Cgate gac g 100n
 Lgate vgt g 10u
 Vdrain d VSS dc {vdd-0.07} ac 0
-Xdut g d vcas VSS gain_cell
+Xdut g d vcas VSS gain_cell_drawn
 Iinner VSS xdut.s2 dc 0 ac 1
 .ends
 
@@ -68,7 +71,7 @@ Rsense ssrc sense 25
 Vinj inj VSS dc 0.6 ac 0
 Vvbc vbc vbc_pin 0
 Vvdd VDD vdd_pin 0
-Xdut sense inj vbc_pin vbn vdd_pin VSS comp_cell
+Xdut sense inj vbc_pin vbn vdd_pin VSS comp_cell_drawn
 .ends
 
 * bias generators with 1 uA drawn from VGT or from VCAS, for their output

@@ -3,7 +3,8 @@ ridgeline-amp model: gain_cell compression at 10 GHz with its drain on the line'
 
 * The gate is driven at 10 GHz in twelve 2 ns steps, each starting at a zero
 * crossing. The drain works into n Z0/2 = 125 ohm, since the last tap swings
-* with the current of all five cells into the line's two halves.
+* with the current of all five cells into the line's two halves. The cell is
+* the bench's drawn copy, as in blocks.sp.
 .subckt trim_bias VGT VCAS VBC VBN VDD VSS t1=1 t0=0
 Iref VDD iref 100u
 Ven0 en0 VSS {vdd*max(t1, t0)}
@@ -29,7 +30,7 @@ Vline line 0 {vdd-0.07}
 Lfeed line d 10u
 Cblock d load 100n
 Rload load 0 125
-Xdut g d vcas 0 gain_cell
+Xdut g d vcas 0 gain_cell_drawn
 
 .control
 tran 1p 24n 0 1p

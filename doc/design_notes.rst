@@ -402,6 +402,34 @@ Isat from a DC sweep set P1dB too high
   line's impedance times five cells), where the cell is 1 dB down at 225 mV
   of gate swing, and the model gives +5.0 dBm.
 
+The RF model's gate offset was taken once per schematic device
+  After rfmode=1 was set the model gave 3.79 GHz against 21.66 GHz at tt
+  (82.5 %), and 3.68 GHz before the tap fit. The block runs simulated the
+  schematic cells, where M1 and M2 are each one instance of 28 fingers, and
+  the RF model puts its gate offset resistance (rgo, 40 ohm) once into every
+  instance. Rgate came out at 49.6 ohm, where the extraction, one instance a
+  finger, holds a 28th of that offset. The same resistor in M2's gate sat
+  between VCAS and the channel, which the stage's node equations leave out,
+  so Cinner and Cdrain came out negative and were held at zero, and the
+  drain's loss branch took 229 fF behind 27 ohm (about 5 mS on every drain
+  tap at 10 GHz). The bench now writes gain_cell_drawn and comp_cell_drawn
+  for its block runs: each RF device is one finger with m set to its count
+  of fingers in cell 3 of the extraction, with their mean junction areas and
+  pre_layout=0. In a hand run at tt, 28 one-finger instances and one finger
+  with m=28 gave the same input admittance. Rgate is now 10.1 ohm, Cinner
+  103 fF, Cdrain 21 fF and the loss branch 16 fF behind 137 ohm, the model
+  before the tap fit gives 20.46 GHz (5.5 %), and the fitted model 21.11 GHz
+  (2.5 %) with 19.9 % of bandwidth gain against the transistors' 17.9 %.
+
+KLU found no operating point at codes 01 and 11
+  With klu in the configuration's options, the model bench's transistor
+  S-parameter run at tt failed at codes 01 and 11 (every gmin and source
+  stepping, then the transient op), and the deck wrote the previous code's
+  Touchstone file again. A fresh operating point at code 01 failed the same
+  way and converged in under a minute with ``.options sparse`` (hand runs of
+  the tt deck). The configurations are back on Sparse, and the transistor
+  S-parameters then took 144 s in the model bench at tt.
+
 Datasheet runs
 --------------
 

@@ -419,7 +419,11 @@ The RF model's gate offset was taken once per schematic device
   with m=28 gave the same input admittance. Rgate is now 10.1 ohm, Cinner
   103 fF, Cdrain 21 fF and the loss branch 16 fF behind 137 ohm, the model
   before the tap fit gives 20.46 GHz (5.5 %), and the fitted model 21.11 GHz
-  (2.5 %) with 19.9 % of bandwidth gain against the transistors' 17.9 %.
+  (2.5 %) with 19.9 % of bandwidth gain against the transistors' 17.9 %. At
+  slow_cold, slow_hot and fast_cold the error is 2.07, 0.98 and 1.08 %, and
+  the gain at slow_cold 22.5 % against 20.8 %. At fast_cold the model's code
+  00 bandwidth is 5.7 % low (19.85 against 21.06 GHz), so its gain reads
+  19.8 % against 14.1 %.
 
 KLU found no operating point at codes 01 and 11
   With klu in the configuration's options, the model bench's transistor

@@ -1,7 +1,7 @@
 Crossings
 =========
 
-CI runs every row at the four corners of the locked limits. The specification's ranges also allow corners that those four do not cross, so each block's shortest bench and the whole amplifier's S-parameter and kick benches are run once at each of them, outside CI, by ``make crossings``. This page is written by that run (scripts/crossings.tcl) from the circuit at revision ``9f6819c-dirty``. The corners are defined in ``signoff/crossings/ridgeline.toml``, which is not among CI's configurations.
+CI runs every row at the four corners of the locked limits. The specification's ranges also allow corners that those four do not cross, so each block's shortest bench and the whole amplifier's S-parameter and kick benches are run once at each of them, outside CI, by ``make crossings``. This page is written by that run (scripts/crossings.tcl) from the circuit at revision ``c3a307f``. The corners are defined in ``signoff/crossings/ridgeline.toml``, which is not among CI's configurations.
 
 Each table gives the figures that the bench prints, and a range a..b is the spread over the trim codes. A row that signoff judges at a crossing is listed where it is missed. Rows that the limits set at fewer corners (bw_boost, power, the compensation cell's rows, the stretch rows) are judged here too, as information. A run that gives no figures is written below its table and fails the target, and a missed row does not.
 
@@ -37,7 +37,7 @@ Each crossing ran ``signoff sim signoff/crossings/ridgeline.toml gain_cell --cor
    * - ``id_ma``
      - 5.8823
      - 5.9269
-     - 6.1223
+     - 6.1222
      - 5.6678
    * - ``vds1_v``
      - 0.56637
@@ -50,40 +50,40 @@ Each crossing ran ``signoff sim signoff/crossings/ridgeline.toml gain_cell --cor
      - 0.56684
      - 0.6541
    * - ``gm_1g_ms``
-     - 29.866
-     - 26.849
-     - 30.853
-     - 26.91
+     - 29.823
+     - 26.816
+     - 30.818
+     - 26.87
    * - ``gm_20g_ms``
-     - 28.007
-     - 25.107
-     - 29.011
-     - 25.106
+     - 21.567
+     - 18.916
+     - 21.988
+     - 19.28
    * - ``gm_ratio_20g``
-     - 0.93776
-     - 0.93514
-     - 0.94029
-     - 0.93296
+     - 0.72319
+     - 0.7054
+     - 0.71348
+     - 0.71753
    * - ``cin_ff``
-     - 89.796
-     - 92.287
-     - 93.072
-     - 89.184
+     - 94.993
+     - 97.157
+     - 98.478
+     - 93.955
    * - ``cout_ff``
-     - 103.27
-     - 106.29
-     - 105.51
-     - 103.88
+     - 105.23
+     - 112.89
+     - 113.72
+     - 104.39
    * - ``rout_ohm``
-     - 4599.3
-     - 2526.7
-     - 3433.8
-     - 3530.9
+     - 4039.3
+     - 2331.7
+     - 3137.7
+     - 3145.8
    * - ``inner_pole_ghz``
-     - 46.341
-     - 44.792
-     - 47.118
-     - 44.368
+     - 235.44
+     - 158.09
+     - 219.82
+     - 170.4
    * - Rows missed
      - none
      - none
@@ -93,7 +93,7 @@ Each crossing ran ``signoff sim signoff/crossings/ridgeline.toml gain_cell --cor
 comp_cell
 ---------
 
-Each crossing ran ``signoff sim signoff/crossings/ridgeline.toml comp_cell --corner CROSSING --samples 0 -j 1 --out build/crossings/CROSSING/comp_cell``. Netlists, as signoff reports them: schematic of comp_cell.
+Each crossing ran ``signoff sim signoff/crossings/ridgeline.toml comp_cell --corner CROSSING --samples 0 -j 1 --out build/crossings/CROSSING/comp_cell``. Netlists, as signoff reports them: schematic of bias_gen, comp_cell, gain_cell, term_servo.
 
 .. list-table::
    :header-rows: 1
@@ -104,140 +104,150 @@ Each crossing ran ``signoff sim signoff/crossings/ridgeline.toml comp_cell --cor
      - fast_wcs
      - slow_bcs
    * - ``ic_ua_c00``
-     - 8.4098e-5
-     - 0.39237
-     - 0.043376
-     - 0.0016104
-   * - ``ic_ua_c01``
-     - 313.88
-     - 319.42
-     - 329.86
-     - 302.62
-   * - ``ic_ua_c10``
-     - 587.14
-     - 588.3
-     - 608.04
-     - 567.85
-   * - ``ic_ua_c11``
-     - 719.41
-     - 711.77
-     - 740.69
-     - 694.47
-   * - ``vds_mc_v``
-     - 0.4633
-     - 0.32146
-     - 0.3001
-     - 0.48569
-   * - ``vds_mt_v``
-     - 0.39448
-     - 0.29971
-     - 0.38219
-     - 0.30685
-   * - ``vrd_v``
-     - 0.43801
-     - 0.43542
-     - 0.49145
-     - 0.38584
-   * - ``gm_re_2g_ms_c00``
-     - 0.0091309
-     - 0.007782
-     - 0.012489
-     - 0.0052996
+     - 9.5731e-5
+     - 0.39247
+     - 0.04338
+     - 0.0016205
    * - ``gm_re_20g_ms_c00``
-     - 0.12287
-     - 0.1388
-     - 0.1145
-     - 0.14468
-   * - ``gm_re_2g_ms_c01``
-     - -0.066191
-     - -0.056134
-     - -0.06607
-     - -0.049957
+     - 0.15767
+     - 0.17309
+     - 0.14222
+     - 0.1868
+   * - ``gm_re_2g_ms_c00``
+     - 0.012305
+     - 0.011003
+     - 0.016714
+     - 0.0074273
+   * - ``csense_ff``
+     - 9.4522
+     - 10.178
+     - 9.8972
+     - 9.9267
+   * - ``csense_1g_ff``
+     - 27.539
+     - 30.113
+     - 27.579
+     - 28.911
+   * - ``gsense_ms``
+     - 0.28365
+     - 0.34258
+     - 0.26765
+     - 0.36684
+   * - ``cinj_ff``
+     - 14.272
+     - 14.26
+     - 13.264
+     - 15.345
+   * - ``cinj_1g_ff``
+     - 37.308
+     - 37.304
+     - 40.544
+     - 33.922
+   * - ``ginj_ms``
+     - 0.88786
+     - 0.88276
+     - 0.89797
+     - 0.84897
+   * - ``ic_ua_c01``
+     - 193.75
+     - 198.7
+     - 209.31
+     - 182.18
    * - ``gm_re_20g_ms_c01``
-     - 0.94529
-     - 0.86928
-     - 0.98812
-     - 0.81521
-   * - ``gm_re_2g_signed_ms_c10``
-     - -0.079305
-     - -0.06565
-     - -0.071874
-     - -0.062863
+     - 0.86141
+     - 0.79312
+     - 0.88895
+     - 0.76185
+   * - ``gm_re_2g_ms_c01``
+     - -0.052445
+     - -0.044424
+     - -0.058193
+     - -0.035849
+   * - ``ic_ua_c10``
+     - 362.53
+     - 366.23
+     - 385.53
+     - 342.13
    * - ``gm_re_20g_ms_c10``
-     - 0.98693
-     - 0.89164
-     - 0.99819
-     - 0.8467
-   * - ``gm_re_2g_ms_c11``
-     - -0.083292
-     - -0.068494
-     - -0.067218
-     - -0.069804
-   * - ``gm_re_20g_ms_c11``
-     - 0.98107
-     - 0.88287
-     - 0.92901
-     - 0.86076
+     - 1.0103
+     - 0.92912
+     - 1.0491
+     - 0.88144
+   * - ``gm_re_2g_signed_ms_c10``
+     - -0.05465
+     - -0.0466
+     - -0.059426
+     - -0.038257
    * - ``gm_re_10g_ms``
-     - 0.25205
-     - 0.22659
-     - 0.30949
-     - 0.13721
+     - 0.29475
+     - 0.27368
+     - 0.35545
+     - 0.19534
    * - ``gm_mag_10g_ms``
-     - 0.72423
-     - 0.62066
-     - 0.69839
-     - 0.62992
+     - 0.64874
+     - 0.5729
+     - 0.66333
+     - 0.55282
    * - ``ic_over_gm_10g_v``
-     - 0.81071
-     - 0.94787
-     - 0.87064
-     - 0.90147
+     - 0.55883
+     - 0.63926
+     - 0.58121
+     - 0.61888
    * - ``gm_re_2g_ms_c10``
      - 0
      - 0
      - 0
      - 0
-   * - ``csense_ff``
-     - 7.6383
-     - 8.3329
-     - 7.942
-     - 8.2464
-   * - ``csense_1g_ff``
-     - 28.358
-     - 31.263
-     - 28.089
-     - 30.161
-   * - ``gsense_ms``
-     - 0.29226
-     - 0.3585
-     - 0.27015
-     - 0.39194
    * - ``pole_ghz``
-     - 16.743
-     - 16.387
-     - 17.354
-     - 16.25
-   * - ``cinj_ff``
-     - 13.72
-     - 13.688
-     - 12.56
-     - 14.927
-   * - ``cinj_1g_ff``
-     - 37.37
-     - 37.374
-     - 40.632
-     - 33.971
-   * - ``ginj_ms``
-     - 0.91827
-     - 0.91668
-     - 0.93157
-     - 0.87884
+     - 13.327
+     - 12.801
+     - 13.556
+     - 12.852
    * - ``ginj_20g_ms_c10``
-     - 1.2059
-     - 1.2272
-     - 1.2127
-     - 1.2113
+     - 1.2213
+     - 1.2285
+     - 1.2153
+     - 1.2229
+   * - ``ic_ua_c11``
+     - 447.5
+     - 449.18
+     - 472.89
+     - 422.88
+   * - ``vds_mc_v``
+     - 0.5596
+     - 0.40494
+     - 0.40329
+     - 0.56419
+   * - ``vds_mt_v``
+     - 0.47217
+     - 0.38479
+     - 0.46545
+     - 0.38701
+   * - ``vrd_v``
+     - 0.27245
+     - 0.27478
+     - 0.31376
+     - 0.23494
+   * - ``vinj_v``
+     - 0.89193
+     - 0.75534
+     - 0.76672
+     - 0.88151
+   * - ``vsense_v``
+     - 1.273
+     - 1.033
+     - 1.153
+     - 1.153
+   * - ``gm_re_20g_ms_c11``
+     - 1.0411
+     - 0.95493
+     - 1.0749
+     - 0.9065
+   * - ``gm_re_2g_ms_c11``
+     - -0.055067
+     - -0.046978
+     - -0.058467
+     - -0.039269
    * - Rows missed
      - none
      - none
@@ -247,7 +257,7 @@ Each crossing ran ``signoff sim signoff/crossings/ridgeline.toml comp_cell --cor
 bias_gen
 --------
 
-Each crossing ran ``signoff sim signoff/crossings/ridgeline.toml bias_gen --corner CROSSING --samples 0 -j 1 --out build/crossings/CROSSING/bias_gen``. Netlists, as signoff reports them: schematic of bias_gen, gain_cell, comp_cell.
+Each crossing ran ``signoff sim signoff/crossings/ridgeline.toml bias_gen --corner CROSSING --samples 0 -j 1 --out build/crossings/CROSSING/bias_gen``. Netlists, as signoff reports them: schematic of bias_gen, comp_cell, gain_cell, term_servo.
 
 .. list-table::
    :header-rows: 1
@@ -258,145 +268,308 @@ Each crossing ran ``signoff sim signoff/crossings/ridgeline.toml bias_gen --corn
      - fast_wcs
      - slow_bcs
    * - ``vbn_v_c00``
-     - 8.2001e-9
-     - 1.8435e-5
-     - 1.5709e-6
-     - 2.0198e-8
+     - 8.0121e-9
+     - 1.7488e-5
+     - 1.497e-6
+     - 1.9088e-8
    * - ``itail_ua_c00``
-     - 8.4094e-5
-     - 0.39255
-     - 0.043378
-     - 0.0016104
+     - 9.474e-5
+     - 0.39247
+     - 0.043379
+     - 0.0016196
    * - ``vtail_v_c00``
-     - 1.0293
-     - 0.80588
-     - 0.9342
-     - 0.90468
+     - 1.0276
+     - 0.80556
+     - 0.93388
+     - 0.90428
    * - ``vbn_v_c01``
-     - 0.50671
-     - 0.37739
-     - 0.39672
-     - 0.49115
+     - 0.46525
+     - 0.32515
+     - 0.35108
+     - 0.44512
    * - ``itail_ua_c01``
-     - 318.63
-     - 321.96
-     - 339.54
-     - 299.86
+     - 193.75
+     - 198.7
+     - 209.31
+     - 182.18
    * - ``vtail_v_c01``
-     - 0.51712
-     - 0.4332
-     - 0.51319
-     - 0.43195
+     - 0.56965
+     - 0.48958
+     - 0.56877
+     - 0.4843
    * - ``vbn_v_c10``
-     - 0.5737
-     - 0.46178
-     - 0.47022
-     - 0.56558
+     - 0.51893
+     - 0.39316
+     - 0.41026
+     - 0.50496
    * - ``itail_ua_c10``
-     - 600.46
-     - 595.88
-     - 630.36
-     - 565.95
+     - 362.53
+     - 366.23
+     - 385.53
+     - 342.13
    * - ``vtail_v_c10``
-     - 0.42711
-     - 0.3366
-     - 0.41631
-     - 0.34314
+     - 0.50061
+     - 0.41513
+     - 0.49555
+     - 0.41527
    * - ``vbn_v_c11``
-     - 0.60107
-     - 0.49584
-     - 0.49982
-     - 0.59604
+     - 0.54031
+     - 0.41998
+     - 0.43357
+     - 0.52881
    * - ``itail_ua_c11``
-     - 743.12
-     - 725.45
-     - 773.38
-     - 699.23
+     - 447.5
+     - 449.18
+     - 472.89
+     - 422.88
    * - ``vtail_v_c11``
-     - 0.38817
-     - 0.29535
-     - 0.37184
-     - 0.30555
+     - 0.47217
+     - 0.38479
+     - 0.46545
+     - 0.38701
    * - ``vgt_v``
-     - 0.89317
-     - 0.75641
-     - 0.7679
-     - 0.88261
+     - 0.89193
+     - 0.75534
+     - 0.76672
+     - 0.88151
    * - ``vcas_v``
-     - 1.32
-     - 1.08
-     - 1.2
-     - 1.2
+     - 1.3193
+     - 1.0793
+     - 1.1993
+     - 1.1993
    * - ``vbc_v``
-     - 1.32
-     - 1.08
-     - 1.2
-     - 1.2
+     - 1.3193
+     - 1.0793
+     - 1.1993
+     - 1.1993
    * - ``idd_ma``
-     - 0.46781
-     - 0.46541
-     - 0.4787
-     - 0.45338
+     - 0.58835
+     - 0.58866
+     - 0.60587
+     - 0.56936
    * - ``igain_ma``
-     - 5.9241
-     - 5.9626
-     - 6.1642
-     - 5.7028
+     - 5.8861
+     - 5.9329
+     - 6.1269
+     - 5.6721
+   * - ``vd1_v``
+     - 1.2724
+     - 1.0321
+     - 1.1504
+     - 1.1543
    * - ``vgt_final_v``
-     - 0.89317
-     - 0.75641
-     - 0.7679
-     - 0.88261
+     - 0.89193
+     - 0.75534
+     - 0.76672
+     - 0.88151
    * - ``vcas_final_v``
-     - 1.32
-     - 1.08
-     - 1.2
-     - 1.2
+     - 1.3193
+     - 1.0793
+     - 1.1993
+     - 1.1993
    * - ``vbn_final_v``
-     - 0.60107
-     - 0.49584
-     - 0.49982
-     - 0.59604
+     - 0.54031
+     - 0.41998
+     - 0.43357
+     - 0.52881
    * - ``igain_final_ma``
-     - 5.9241
-     - 5.9626
-     - 6.1642
-     - 5.7028
+     - 5.8861
+     - 5.9329
+     - 6.1268
+     - 5.6721
    * - ``itail_final_ua``
-     - 743.12
-     - 725.45
-     - 773.38
-     - 699.23
+     - 447.5
+     - 449.18
+     - 472.89
+     - 422.88
    * - ``vgt_settle_ns``
-     - 4951.1
-     - 4006.4
-     - 6010.2
-     - 3185.9
+     - 4661.8
+     - 3668.8
+     - 5677.4
+     - 2897.1
    * - ``vcas_settle_ns``
-     - 111.18
-     - 111.56
-     - 115.17
-     - 110.85
+     - 0
+     - 0
+     - 0
+     - 0
    * - ``vbn_settle_ns``
-     - 100
-     - 103.77
-     - 101.62
-     - 100.99
+     - 2.9985
+     - 5.5754
+     - 4.4394
+     - 3.4017
    * - ``igain_settle_ns``
-     - 6561.1
-     - 5071.4
-     - 7765.2
-     - 4165.9
+     - 6221.8
+     - 4673.8
+     - 7387.4
+     - 3817.1
    * - ``itail_settle_ns``
-     - 104.07
-     - 105.75
-     - 105.89
-     - 105.24
+     - 10.185
+     - 10.767
+     - 10.556
+     - 9.3021
    * - ``settle_ns``
-     - 6561.1
-     - 5071.4
-     - 7765.2
-     - 4165.9
+     - 6221.8
+     - 4673.8
+     - 7387.4
+     - 3817.1
+   * - Rows missed
+     - none
+     - none
+     - none
+     - none
+
+term_servo
+----------
+
+Each crossing ran ``signoff sim signoff/crossings/ridgeline.toml term_servo --corner CROSSING --samples 0 -j 1 --out build/crossings/CROSSING/term_servo``. Netlists, as signoff reports them: schematic of term_servo, bias_gen.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold_high
+     - fast_hot_low
+     - fast_wcs
+     - slow_bcs
+   * - ``vgt_v``
+     - 0.89198
+     - 0.75537
+     - 0.76677
+     - 0.88154
+   * - ``vgt_shift_signed_mv``
+     - -4.1359e-5
+     - -0.0018938
+     - -0.0011161
+     - -0.00013676
+   * - ``vgt_shift_mv``
+     - 4.1359e-5
+     - 0.0018938
+     - 0.0011161
+     - 0.00013676
+   * - ``vtrimg_v``
+     - 0.33842
+     - 0.24108
+     - 0.27311
+     - 0.2796
+   * - ``vtrimd_v``
+     - 0.6374
+     - 0.35033
+     - 0.52882
+     - 0.44039
+   * - ``servo_ua``
+     - 251.55
+     - 226.79
+     - 243.78
+     - 234.36
+   * - ``sat_margin_mv``
+     - 79.868
+     - 50.427
+     - 115.33
+     - 18.534
+   * - ``term_g_ohm``
+     - 50.875
+     - 48.631
+     - 52.883
+     - 46.216
+   * - ``term_d_ohm``
+     - 49.828
+     - 48.638
+     - 52.376
+     - 45.862
+   * - ``ugf_g_hz``
+     - 956220.0
+     - 551180.0
+     - 1454300.0
+     - 541350.0
+   * - ``phase_g``
+     - -76.522
+     - -98.449
+     - -90.77
+     - -91.763
+   * - ``pm_g_deg``
+     - 103.48
+     - 81.551
+     - 89.23
+     - 88.237
+   * - ``ugf_d_hz``
+     - 285160.0
+     - 183530.0
+     - 375550.0
+     - 183860.0
+   * - ``phase_d``
+     - -79.903
+     - -88.82
+     - -77.446
+     - -87.433
+   * - ``pm_d_deg``
+     - 100.1
+     - 91.18
+     - 102.55
+     - 92.567
+   * - ``settle_g_ns``
+     - 4668.8
+     - 4281.2
+     - 5312.3
+     - 3787.7
+   * - ``settle_d_ns``
+     - 1236.7
+     - 3061.2
+     - 1604.2
+     - 1605.3
+   * - ``servo_settle_ns``
+     - 4668.8
+     - 4281.2
+     - 5312.3
+     - 3787.7
+   * - Rows missed
+     - none
+     - none
+     - none
+     - none
+
+termination
+-----------
+
+Each crossing ran ``signoff sim signoff/crossings/ridgeline.toml termination --corner CROSSING --samples 0 -j 1 --out build/crossings/CROSSING/termination``. Netlists, as signoff reports them: schematic of sg13g2_nor2_1, sg13g2_or2_1, sg13g2_and2_1, sg13g2_buf_1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold_high
+     - fast_hot_low
+     - fast_wcs
+     - slow_bcs
+   * - ``vtrimg_v``
+     - 0.33825
+     - 0.24106
+     - 0.27302
+     - 0.27954
+   * - ``vtrimd_v``
+     - 0.63681
+     - 0.34972
+     - 0.52817
+     - 0.43986
+   * - ``vgt_v``
+     - 0.89193
+     - 0.75534
+     - 0.76672
+     - 0.88151
+   * - ``vdt_drop_mv``
+     - 46.56
+     - 46.851
+     - 48.569
+     - 44.649
+   * - ``term_g_ohm``
+     - 50.903
+     - 48.671
+     - 52.917
+     - 46.253
+   * - ``term_d_ohm``
+     - 49.886
+     - 48.84
+     - 52.491
+     - 46.012
    * - Rows missed
      - none
      - none
@@ -417,95 +590,95 @@ Each crossing ran ``signoff sim signoff/crossings/ridgeline.toml sparam --corner
      - fast_wcs
      - slow_bcs
    * - ``s21_1g_db``
-     - 9.7786
-     - 11.205
-     - 12.141
-     - 9.0117
+     - 11.176
+     - 9.9251
+     - 11.722
+     - 9.596
    * - ``bw_ghz``
-     - 24.876
-     - 14.631
-     - 17.077
-     - 23.845
+     - 21.988
+     - 21.026
+     - 19.904
+     - 23.253
    * - ``bw00_ghz``
-     - 22.181
-     - 7.4988
-     - 9.3125
-     - 21.593
+     - 18.174
+     - 18.38
+     - 15.647
+     - 21.051
    * - ``bw_boost_pct``
-     - 12.15
-     - 95.108
-     - 83.372
-     - 10.429
+     - 20.986
+     - 14.396
+     - 27.207
+     - 10.464
    * - ``s11_max_db``
-     - -11.78
-     - -12.494
-     - -13.306
-     - -12.417
+     - -13.133
+     - -13.177
+     - -13.513
+     - -12.479
    * - ``s22_max_db``
-     - -15.198
-     - -19.857
-     - -19.796
-     - -18.596
+     - -14.542
+     - -18.685
+     - -15.586
+     - -16.229
    * - ``gd_spread_1_15g_ps``
-     - 17.709
-     - 28.768
-     - 23.439
-     - 20.049
+     - 19.204
+     - 22.822
+     - 20.479
+     - 19.08
    * - ``s21_1g_db_c00``
-     - 9.8254
-     - 11.244
-     - 12.203
-     - 9.0391
+     - 11.23
+     - 9.9633
+     - 11.79
+     - 9.6245
    * - ``flat_1_15g_db_c00``
-     - 1.2687
-     - 3.8113
-     - 3.5394
-     - 1.4391
+     - 2.4075
+     - 2.298
+     - 2.8507
+     - 1.7488
    * - ``s21_1g_db_c01``
-     - 9.7795
-     - 11.203
-     - 12.133
-     - 9.0138
+     - 11.177
+     - 9.9259
+     - 11.72
+     - 9.5975
    * - ``flat_1_15g_db_c01``
-     - 1.6728
-     - 3.1824
-     - 2.7351
-     - 1.4163
+     - 1.9829
+     - 1.9296
+     - 2.3723
+     - 1.5821
    * - ``s21_1g_db_c10``
-     - 9.7786
-     - 11.205
-     - 12.141
-     - 9.0117
+     - 11.176
+     - 9.9251
+     - 11.722
+     - 9.596
    * - ``flat_1_15g_db_c10``
-     - 1.6295
-     - 3.0501
-     - 2.5895
-     - 1.3623
+     - 1.9771
+     - 1.7753
+     - 2.1965
+     - 1.6004
    * - ``s21_1g_db_c11``
-     - 9.7788
-     - 11.207
-     - 12.154
-     - 9.0098
+     - 11.176
+     - 9.9253
+     - 11.724
+     - 9.5954
    * - ``flat_1_15g_db_c11``
-     - 1.5999
-     - 3.0634
-     - 2.6387
-     - 1.3464
+     - 1.9684
+     - 1.7279
+     - 2.1445
+     - 1.591
    * - ``k_min``
-     - 1.6755
-     - 2.513
-     - 1.8804
-     - 2.1919
+     - 1.7238
+     - 2.3247
+     - 1.7279
+     - 2.2253
    * - ``delta_max``
-     - 0.30491
-     - 0.30527
-     - 0.32927
-     - 0.27049
+     - 0.30602
+     - 0.30654
+     - 0.33342
+     - 0.27005
    * - Rows missed
-     - bw_boost 12.15 % (at least 15)
-     - bw 14.6308 GHz (at least 15), bw_stretch 14.6308 GHz (at least 22)
-     - bw_stretch 17.0766 GHz (at least 22)
-     - bw_boost 10.429 % (at least 15)
+     - bw_stretch 21.9885 GHz (at least 22)
+     - bw_boost 14.396 % (at least 15), bw_stretch 21.0256 GHz (at least 22)
+     - bw_stretch 19.9045 GHz (at least 22)
+     - bw_boost 10.464 % (at least 15)
 
 kick
 ----
@@ -521,40 +694,40 @@ Each crossing ran ``signoff sim signoff/crossings/ridgeline.toml kick --corner C
      - fast_wcs
      - slow_bcs
    * - ``out_early``
-     - 0.30579..0.35523
-     - 0.24583..0.27153
-     - 0.29093..0.33803
-     - 0.26803..0.30202
+     - 0.30688..0.34426
+     - 0.25807..0.28258
+     - 0.30431..0.34196
+     - 0.27237..0.29922
    * - ``out_late``
-     - 0.00023168..0.00023385
-     - 0.00029534..0.0002984
-     - 0.00032497..0.00032726
-     - 0.00023579..0.00023967
+     - 0.00028745..0.00028803
+     - 0.00024261..0.00024469
+     - 0.00030628..0.00030726
+     - 0.00025531..0.00025806
    * - ``g3_early``
-     - 0.083695..0.098548
-     - 0.081253..0.091617
-     - 0.079783..0.094255
-     - 0.084394..0.095076
+     - 0.080251..0.093009
+     - 0.08081..0.088454
+     - 0.078524..0.091135
+     - 0.082838..0.091108
    * - ``g3_late``
-     - 2.6863e-05..2.744e-05
-     - 3.8267e-05..3.8314e-05
-     - 3.4432e-05..3.4611e-05
-     - 2.8932e-05..2.9225e-05
+     - 3.2858e-05..3.3586e-05
+     - 3.3917e-05..3.4039e-05
+     - 3.3857e-05..3.4299e-05
+     - 3.19e-05..3.2233e-05
    * - ``d3_early``
-     - 0.24748..0.29445
-     - 0.21154..0.22149
-     - 0.24885..0.27386
-     - 0.21933..0.25109
+     - 0.25904..0.29471
+     - 0.21816..0.23971
+     - 0.26202..0.28994
+     - 0.22908..0.25791
    * - ``d3_late``
-     - 0.00023535..0.00023782
-     - 0.00029443..0.00029753
-     - 0.00032504..0.00032751
-     - 0.000238..0.00024207
+     - 0.00029114..0.00029196
+     - 0.000242..0.00024411
+     - 0.00030665..0.00030777
+     - 0.0002578..0.00026073
    * - ``decay_db``
-     - 60.346..61.946
-     - 57.037..57.522
-     - 57.614..58.499
-     - 59.143..60.465
+     - 58.961..60.106
+     - 59.024..59.918
+     - 58.602..59.513
+     - 58.876..60.004
    * - Rows missed
      - none
      - none

@@ -13,8 +13,9 @@ save l.xdut.xenddin.xseries.lcoil#branch l.xdut.xld12.lcoil#branch l.xdut.xld23.
 save l.xdut.xld34.lcoil#branch l.xdut.xld45.lcoil#branch l.xdut.xenddout.xseries.lcoil#branch
 save xdut.xcore.xcomp2.drain xdut.xcore.xcomp3.drain xdut.xcore.xcomp4.drain xdut.xcore.xcomp5.drain
 * The run goes on 20 us after IREF, so that the post finds the last fifth flat
-* and can take the end as the final value.
-tran 2n 21.1u 0 5n
+* and can take the end as the final value. Steps of at most 10 ns: at 5 ns the
+* run was held by the step limit and settled 0.4 ns later at tt (schematic).
+tran 2n 21.1u 0 10n
 
 * gain cell drain currents, from the drain-line coils on either side of each tap
 * Each coil's shunt resistor carries 0.1 % of its DC current beside Lcoil, so

@@ -801,3 +801,28 @@ The supply ramp stalled the power bench
   in 4.9 minutes (``signoff sim signoff/ridgeline.toml power --corner tt``),
   the same as a transient started at the operating point of code 11.
 
+
+CI took 102 minutes on the held design
+  A clean clone ran ``.ci/run`` green with an empty HOME, with ``make test``
+  taking 6,126 s: 4,951 s in the spec check of ``signoff/ridgeline.toml`` and
+  866 s in its faults. Summed from the process table, sampled every 30 s
+  during that run, the P1dB bench took about 8,800 s of one core over the
+  four corners, the S-parameter runs with their mismatch and range runs
+  5,500 s, the kick bench 5,500 s, the start-up bench 4,200 s and the eye
+  bench 3,600 s; the model bench ran up to 1,060 s a corner.
+
+  The extraction is what costs. signoff's extraction simulates each RF
+  transistor finger by finger, so the extracted amplifier holds 866 MOS
+  instances, 322 of them RF devices of one 2 um finger, and 3,729
+  capacitors. The start-up bench at tt ran in 18 s on the schematic view
+  and in 1,400 to 1,800 s on the extraction in that run.
+
+  The steps were tried at tt, one bench at a time. The P1dB transient is
+  held by its truncation error, not by its step limit: at 5 ps it still took
+  11,205 time points against 11,822 at 2 ps (1,882 s alone on the machine)
+  and moved P1dB from 4.994 to 5.072 dBm, so it stays at 2 ps. The eye at
+  2 ps took 5,369 points against 6,754 and opened 8.831 against 8.876 dB,
+  too little to gain for a binding figure, so it stays at 1 ps. The kick
+  bench now steps 2 ps (1,690 points a code against 3,120, least decay
+  58.94 against 58.92 dB on the extraction), and the start-up bench 10 ns,
+  where 5 ns held it (settled 5,504.9 against 5,505.3 ns on the schematic).

@@ -1,6 +1,14 @@
 ridgeline-amp datasheet
 =======================
 
+.. note::
+
+   This edition describes the design before the held terminations and the
+   kit's RF model: rsil ends and plain-model transistors. Its tables and plots
+   have not been rerun on the current design (``signoff/pending``, datasheet).
+   The current design's figures are in the README's Results, from
+   ``signoff run signoff/ridgeline.toml`` in CI.
+
 ridgeline-amp is a 50 ohm distributed amplifier on IHP SG13G2 for the
 broadband gain stage of an optical-link receiver or driver. It gives about
 10 dB of gain from 0.5 GHz to beyond 20 GHz at typical (extracted view, in the

@@ -826,3 +826,12 @@ CI took 102 minutes on the held design
   bench now steps 2 ps (1,690 points a code against 3,120, least decay
   58.94 against 58.92 dB on the extraction), and the start-up bench 10 ns,
   where 5 ns held it (settled 5,504.9 against 5,505.3 ns on the schematic).
+
+  With the kick and start-up steps widened, the next clean-clone CI run
+  took 4,895 s in ``make test`` (4,006 s in the spec check, 594 s in the
+  faults). Summed the same way, the kick bench fell from 5,500 to 2,300 s and
+  the start-up bench from 4,200 to 3,100 s: its tt run took 2,334 time
+  points against 4,414, but slow_cold still took 9,392 points and fast_cold
+  reached signoff's 30-minute time-out, so neither is held by the step
+  limit. The start-up row gives no figure on the extraction in any case
+  (``signoff/pending``), and its bench keeps the default time-out.

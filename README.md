@@ -35,7 +35,7 @@ Each gain cell is a common-source NMOS (56 um) under a common-gate cascode (168 
 
 ## Results
 
-`signoff run signoff/core.toml` passes on the held design (DRC, LVS, extraction, the planted layout fault, and the bandwidth at every corner). The whole amplifier's figures below are from `signoff run signoff/ridgeline.toml` on the extracted view, with the servo drawn and extracted inside da_core and the RF model on every finger, at code 10 unless stated:
+`signoff run signoff/core.toml` passes on the held design (DRC, LVS, extraction, the planted layout fault, and the bandwidth at every corner). The figures below are from `signoff run signoff/ridgeline.toml` in a clean clone's CI run, on the extracted view where the whole amplifier is simulated (the rows that name a block bench run that block's schematic), with the servo drawn and extracted inside da_core and the RF model on every finger, at code 10 unless stated:
 
 | Figure | Limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
@@ -47,10 +47,20 @@ Each gain cell is a common-source NMOS (56 um) under a common-gate cascode (168 
 | least K, all codes | above 1 | 1.94 | 1.96 | 2.53 | 1.62 |
 | greatest abs(Delta), all codes | below 1 | 0.31 | 0.33 | 0.33 | 0.29 |
 | S21 spread, 1 to 15 GHz (dB) |  | 1.80 | 2.27 | 2.33 | 1.70 |
-| output P1dB at 10 GHz (dBm) | -6 or more | 4.99 |  |  |  |
+| output P1dB at 10 GHz (dBm) | -6 or more | 4.99 | 3.50 | 3.30 | 6.61 |
 | supply power at code 11 (mW) | 65 or less (tt) | 38.62 |  |  |  |
+| eye opening, 25 Gb/s PRBS7 (dB) | 5 or more | 8.88 | 8.52 | 7.18 | 9.65 |
+| ringing decay after a kick, least of four codes (dB) | 20 or more (own row) | 58.94 | 58.87 | 58.58 | 58.54 |
+| gate end, RT parallel MT at 1 GHz (ohm) | 45 to 55 (own row) | 49.54 | 53.27 | 52.17 | 47.45 |
+| drain end, RT parallel MT at 1 GHz (ohm) | 45 to 55 (own row) | 49.30 | 52.82 | 52.23 | 46.70 |
+| servo phase margin, gate and drain loops, loop bench of term_servo (deg) | 60 or more (own row) | 89.8, 95.3 | 101.8, 100.8 | 83.2, 86.8 | 96.6, 94.7 |
+| least Vds less vdss, whole amplifier (mV) | 50 or more (own row) | 102.4 | 63.9 | 56.7 | **-66.2** |
+| bias generator start-up, block bench with the amplifier's loads (ns) | 12000 or less (own row) | 5503 | 8473 | 6474 | 4179 |
+| servo start-up, block bench of term_servo (ns) | 12000 or less (own row) | 4358 | 6524 | 7444 | 3500 |
+| model bandwidth against the extraction (%) | 10 or less (own row) | 2.53 | 2.07 | 0.98 | 1.08 |
+| model bandwidth gain over code 00 (%) | 15 or more (tt, slow_cold) | 19.94 | 22.48 |  |  |
 
-The 20 mismatch samples at tt gave S21 at 1 GHz from 10.42 to 10.98 dB, a bandwidth from 20.86 to 21.79 GHz, K from 1.88 to 2.03 and abs(Delta) from 0.305 to 0.307. P1dB at tt and the power are `signoff sim signoff/ridgeline.toml p1db` and `power --corner tt` (28.7 and 4.9 minutes on a loaded machine). On the extraction the termination bench gave 53.27 and 52.82 ohm for the gate and drain ends at slow_cold, 52.17 and 52.23 at slow_hot, and 47.45 and 46.70 at fast_cold (`signoff sim signoff/ridgeline.toml termination`); the servo's own bench gives 49.50 and 49.18 ohm at tt. The servo's loop bench gave phase margins of 83 degrees or more and VGT shifts under 0.001 mV at every corner (`doc/design_notes.rst`, Termination servo). `make crossings` met every binding row at the four crossings (`doc/crossings.rst`); the fast, hot, 1.08 V crossing now gives 21.03 GHz. The least Vds less vdss is 102.4 mV at tt, 63.9 at slow_cold and 56.7 at slow_hot, and **-66.2 mV** at fast_cold, where MR2 leaves saturation (`signoff/pending`).
+Over the ranges (own rows, the S-parameter bench at each corner at -20 and 85 C and at 1.08 and 1.32 V, 16 runs), S21 at 1 GHz stays from 9.09 to 11.76 dB, the bandwidth from 18.20 to 24.03 GHz, S11 at -12.38 dB or less, S22 at -13.84 dB or less and K at 1.62 or more. The 20 mismatch samples at tt gave S21 at 1 GHz from 10.42 to 10.98 dB, a bandwidth from 20.86 to 21.79 GHz, K from 1.88 to 2.03 and abs(Delta) from 0.305 to 0.307; the 20 samples at slow_hot put the gate end from 50.58 to 53.73 ohm and the drain end from 51.16 to 54.21 ohm. The servo shifts VGT by less than 0.001 mV at every corner. The planted faults are caught: the servo's gate OTA with its inputs swapped takes the gate end to 86.44 ohm at slow_hot (row term_gate), the small input DC block takes S11 to -6.03 dB at fast_cold, the small Cc2 takes the model's bandwidth gain to 4.10 % at tt, and the EN2 decoding slip gives 44 failures in the decoder benches. The whole-amplifier start-up row gives no figure on the extraction (a limitation of signoff's probe names, `signoff/pending`); the two start-up rows above stand in. `make crossings` met every binding row at the four crossings (`doc/crossings.rst`); the fast, hot, 1.08 V crossing gives 21.03 GHz. MR2, the VGT replica's cascode, leaves saturation at fast_cold (`signoff/pending`). On 8 cores the run took 4,006 s (spec) and 594 s (faults), and CI's `make test` 4,895 s (`signoff/pending`, sim_time).
 
 The table below is from the last signoff run before these changes (rsil terminations, the plain transistor model), kept for comparison.
 
@@ -122,7 +132,7 @@ The model bench (`tclsh model/bench.tcl`, run by signoff at each corner) simulat
 
 ## Datasheet
 
-`doc/datasheet.rst` gives the pins, operating conditions, trim codes and electrical tables over the corners, each figure with its view and run, with the noise figure from `.noise`, the group delay spread and the maximum input power from an overdrive transient at fast_cold on the extracted core (+6 dBm, `signoff sim signoff/datasheet/ridgeline.toml overdrive --corner fast_cold`). Its plots are made by `make plots` (`scripts/plots.tcl` with gnuplot), whose runs (`make datasheet-runs`, about 25 minutes on two cores) use the benches of `signoff/datasheet/ridgeline.toml`, outside CI.
+`doc/datasheet.rst` gives the pins, operating conditions, trim codes and electrical tables over the corners, each figure with its view and run, with the noise figure from `.noise`, the group delay spread and the maximum input power from an overdrive transient at fast_cold on the extracted core (+6 dBm, `signoff sim signoff/datasheet/ridgeline.toml overdrive --corner fast_cold`). Its plots are made by `make plots` (`scripts/plots.tcl` with gnuplot), whose runs (`make datasheet-runs`, about 25 minutes on two cores) use the benches of `signoff/datasheet/ridgeline.toml`, outside CI. This edition predates the held terminations and the RF model and has not been rerun on the current design (`signoff/pending`, datasheet).
 
 ## Layout
 

@@ -15,7 +15,7 @@ foreach t1 0 1
   alterparam tr1 = $t1
   alterparam tr0 = $t0
   reset
-* 2 ps steps: 1 ps gave the same decay within 0.02 dB at tt with 1.8 times the points
+* 2 ps steps: 1 ps gave the same decay within 0.02 dB at tt (extracted) with 1.8 times the points
   tran 2p 3n 0 2p
   meas tran out_early pp v(load) from=100p to=600p
   meas tran out_late pp v(load) from=2.5n to=3n

@@ -14,7 +14,9 @@ save l.xdut.xld34.lcoil#branch l.xdut.xld45.lcoil#branch l.xdut.xenddout.xseries
 save xdut.xcore.xcomp2.drain xdut.xcore.xcomp3.drain xdut.xcore.xcomp4.drain xdut.xcore.xcomp5.drain
 * The run goes on 20 us after IREF, so that the post finds the last fifth flat
 * and can take the end as the final value. Steps of at most 10 ns: at 5 ns the
-* run was held by the step limit and settled 0.4 ns later at tt (schematic).
+* tt run was held by the step limit (4,414 points on the extraction, 2,334 at
+* 10 ns), and its settling moved by 0.4 ns on the schematic. The cold corners
+* are held by the truncation error, not by this limit.
 tran 2n 21.1u 0 10n
 
 * gain cell drain currents, from the drain-line coils on either side of each tap

@@ -817,7 +817,9 @@ CI took 102 minutes on the held design
   capacitors. The start-up bench at tt ran in 18 s on the schematic view
   and in 1,400 to 1,800 s on the extraction in that run.
 
-  The steps were tried at tt, one bench at a time. The P1dB transient is
+  The steps were tried at tt, one bench at a time, with ``signoff sim
+  signoff/ridgeline.toml BENCH --corner tt`` on the extraction unless a
+  schematic run is named. The P1dB transient is
   held by its truncation error, not by its step limit: at 5 ps it still took
   11,205 time points against 11,822 at 2 ps (1,882 s alone on the machine)
   and moved P1dB from 4.994 to 5.072 dBm, so it stays at 2 ps. The eye at
@@ -825,7 +827,7 @@ CI took 102 minutes on the held design
   too little to gain for a binding figure, so it stays at 1 ps. The kick
   bench now steps 2 ps (1,690 points a code against 3,120, least decay
   58.94 against 58.92 dB on the extraction), and the start-up bench 10 ns,
-  where 5 ns held it (settled 5,504.9 against 5,505.3 ns on the schematic).
+  where 5 ns held it (settled 5,504.9 against 5,505.3 ns in a schematic run, ``--schematic``).
 
   With the kick and start-up steps widened, the next clean-clone CI run
   took 4,895 s in ``make test`` (4,006 s in the spec check, 594 s in the

@@ -60,7 +60,7 @@ Each gain cell is a common-source NMOS (56 um) under a common-gate cascode (168 
 | model bandwidth against the extraction (%) | 10 or less (own row) | 2.53 | 2.07 | 0.98 | 1.08 |
 | model bandwidth gain over code 00 (%) | 15 or more (tt, slow_cold) | 19.94 | 22.48 |  |  |
 
-Over the ranges (own rows, the S-parameter bench at each corner at -20 and 85 C and at 1.08 and 1.32 V, 16 runs), S21 at 1 GHz stays from 9.09 to 11.76 dB, the bandwidth from 18.20 to 24.03 GHz, S11 at -12.38 dB or less, S22 at -13.84 dB or less and K at 1.62 or more. The 20 mismatch samples at tt gave S21 at 1 GHz from 10.42 to 10.98 dB, a bandwidth from 20.86 to 21.79 GHz, K from 1.88 to 2.03 and abs(Delta) from 0.305 to 0.307; the 20 samples at slow_hot put the gate end from 50.58 to 53.73 ohm and the drain end from 51.16 to 54.21 ohm. The servo shifts VGT by less than 0.001 mV at every corner. The planted faults are caught: the servo's gate OTA with its inputs swapped takes the gate end to 86.44 ohm at slow_hot (row term_gate), the small input DC block takes S11 to -6.03 dB at fast_cold, the small Cc2 takes the model's bandwidth gain to 4.10 % at tt, and the EN2 decoding slip gives 44 failures in the decoder benches. The whole-amplifier start-up row gives no figure on the extraction (a limitation of signoff's probe names, `signoff/pending`); the two start-up rows above stand in. `make crossings` met every binding row at the four crossings (`doc/crossings.rst`); the fast, hot, 1.08 V crossing gives 21.03 GHz. MR2, the VGT replica's cascode, leaves saturation at fast_cold (`signoff/pending`). On 8 cores the run took 4,006 s (spec) and 594 s (faults), and CI's `make test` 4,895 s (`signoff/pending`, sim_time).
+Over the ranges (own rows, the S-parameter bench at each corner at -20 and 85 C and at 1.08 and 1.32 V, 16 runs), S21 at 1 GHz stays from 9.09 to 11.76 dB, the bandwidth from 18.20 to 24.03 GHz, S11 at -12.38 dB or less, S22 at -13.84 dB or less and K at 1.62 or more. The 20 mismatch samples at tt gave S21 at 1 GHz from 10.42 to 10.98 dB, a bandwidth from 20.86 to 21.79 GHz, K from 1.88 to 2.03 and abs(Delta) from 0.305 to 0.307; the 20 samples at slow_hot put the gate end from 50.58 to 53.73 ohm and the drain end from 51.16 to 54.21 ohm. The servo shifts VGT by less than 0.001 mV at every corner (term_servo's block bench, schematic). The planted faults are caught: the servo's gate OTA with its inputs swapped takes the gate end to 86.44 ohm at slow_hot (row term_gate), the small input DC block takes S11 to -6.03 dB at fast_cold, the small Cc2 takes the model's bandwidth gain to 4.10 % at tt, and the EN2 decoding slip gives 44 failures in the decoder benches. The whole-amplifier start-up row gives no figure on the extraction (a limitation of signoff's probe names, `signoff/pending`); the two start-up rows above stand in. `make crossings` met every binding row at the four crossings (`doc/crossings.rst`); the fast, hot, 1.08 V crossing gives 21.03 GHz on the extraction. MR2, the VGT replica's cascode, leaves saturation at fast_cold (`signoff/pending`). On 8 cores the run took 4,006 s (spec) and 594 s (faults), and CI's `make test` 4,895 s (`signoff/pending`, sim_time).
 
 The table below is from the last signoff run before these changes (rsil terminations, the plain transistor model), kept for comparison.
 

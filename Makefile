@@ -71,7 +71,7 @@ test: views
 meas-test:
 	tclsh tests/all.tcl
 
-signoff: views layout
+signoff: views layout joined
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
@@ -84,7 +84,7 @@ pending:
 # shortest benches at the specification's crossings, outside CI; the
 # corners are in signoff/crossings/, which CONFIGS does not reach
 .PHONY: crossings
-crossings: views layout
+crossings: views layout joined
 	tclsh scripts/crossings.tcl
 
 # drawn core: Magic writes the GDS, then the resistor layers that Magic
@@ -110,6 +110,21 @@ doc/da_core_layout.png: $(BUILD)/layout/da_core.gds layout/plot.py
 
 clean:
 	rm -rf $(BUILD)
+
+# the project's extraction: Magic's netlist through signoff with the
+# extracted key emptied, then each drawn device's fingers joined into one
+# instance by the device table read from the GDS
+.PHONY: joined
+joined: $(BUILD)/joined/da_core.spice
+
+$(BUILD)/joined/da_core.spice: $(BUILD)/layout/da_core.gds $(LEAVES:%=$(BUILD)/xschem/%.spice) netlist/da_core.spice \
+  layout/devices.py scripts/join_fingers.tcl signoff/ridgeline.toml
+	@mkdir -p $(@D)
+	rm -rf $(BUILD)/magic
+	signoff extract signoff/ridgeline.toml da_core -D joined= --out $(BUILD)/magic --to $(BUILD)/magic
+	$(PYTHON_EXE) layout/devices.py $< da_core $(@D)/devices.txt
+	tclsh scripts/join_fingers.tcl $(BUILD)/magic/cells/da_core $(BUILD)/magic/da_core.spice \
+	  $(@D)/devices.txt $@ $(@D)/da_core_bound.spice
 
 # datasheet runs and plots, outside CI: the benches are in signoff/datasheet/,
 # which CONFIGS does not reach, and the runs take about 25 minutes on two cores

@@ -17,12 +17,12 @@ XCin2 IN GIN VSS cap_rfcmim w=70e-6 l=70e-6 wfeed=5e-6
 XCin3 IN GIN VSS cap_rfcmim w=70e-6 l=70e-6 wfeed=5e-6
 
 * gate line
-XendGin G1 GIN VSS mderived_end lline=300p
-XLg12 G1 G2 coil l=300p
-XLg23 G2 G3 coil l=300p
-XLg34 G3 G4 coil l=300p
-XLg45 G4 G5 coil l=300p
-XendGout G5 GT VSS held_end lline=300p kser=0.8
+XendGin G1 GIN VSS mderived_end lline=320p
+XLg12 G1 G2 coil l=320p
+XLg23 G2 G3 coil l=320p
+XLg34 G3 G4 coil l=320p
+XLg45 G4 G5 coil l=320p
+XendGout G5 GT VSS held_end lline=320p kser=0.8
 Xtermg GT VGT VTRIMG VSS term_gate
 
 * VGT decoupling
@@ -36,12 +36,12 @@ XCvgt7 VGT VSS cap_cmim w=70e-6 l=70e-6 m=1
 XCvgt8 VGT VSS cap_cmim w=70e-6 l=70e-6 m=1
 
 * drain line
-XendDin D1 DT VSS held_end lline=330p kser=0.9
-XLd12 D1 D2 coil l=330p
-XLd23 D2 D3 coil l=330p
-XLd34 D3 D4 coil l=330p
-XLd45 D4 D5 coil l=330p
-XendDout D5 OUT VSS mderived_end lline=330p
+XendDin D1 DT VSS held_end lline=345p kser=0.9
+XLd12 D1 D2 coil l=345p
+XLd23 D2 D3 coil l=345p
+XLd34 D3 D4 coil l=345p
+XLd45 D4 D5 coil l=345p
+XendDout D5 OUT VSS mderived_end lline=345p
 Xtermd DT VDD VTRIMD VSS term_drain
 
 * local decoupling at the drain termination
@@ -78,6 +78,11 @@ Xservo IREF VGT VTRIMG VTRIMD VTRIMG VTRIMD VDD VSS term_servo
 
 * da_core: tap padding
 XpadG1 G1 VSS cap_cmim w=3.0e-6 l=3.0e-6 m=1
+XtapG1 G1 VSS cap_cmim w=3.6e-6 l=3.6e-6 m=1
+XtapG2 G2 VSS cap_cmim w=3.6e-6 l=3.6e-6 m=1
+XtapG3 G3 VSS cap_cmim w=3.6e-6 l=3.6e-6 m=1
+XtapG4 G4 VSS cap_cmim w=3.6e-6 l=3.6e-6 m=1
+XtapG5 G5 VSS cap_cmim w=3.6e-6 l=3.6e-6 m=1
 
 * estimated wire loads of the bias lines
 XwireVCAS VCAS VSS cparasitic c=30f

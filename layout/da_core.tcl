@@ -1,9 +1,10 @@
 # da_core drawn from the kit's Magic device generators (make layout)
 
-# Device sizes from xschem/*.sch: {w l ng} for MOS (total w, um), {w l} for R and C
+# Device sizes from xschem/*.sch: {w l ng} for MOS (total w, um), {w l} for R and C,
+# and {w l ng m} for a MOS drawn as m identical devices
 array set size {
-    gain.M1    {56 0.13 28}
-    gain.M2    {168 0.13 28}
+    gain.M1    {56 0.13 28 7}
+    gain.M2    {168 0.13 28 7}
     gain.C1    {22 22}
 
     comp.Mc    {10 0.13 10}
@@ -16,6 +17,7 @@ array set size {
     comp.Cs    {3 3}
 
     pad.G1     {3 3}
+    pad.G      {3.6 3.6}
 
     bias.MN0   {16 2 8}
     bias.MNR   {8 2 4}
@@ -497,6 +499,11 @@ cellname create measure
 # gain_cell: M2 sits on M1 one finger pitch to the right. Lane, C1 and
 # column pitch follow the device widths.
 #
+# M1 and M2 are each seven devices of four fingers, because the RF model
+# adds its gate offset resistance once a device. Every device reaches the
+# lane through the metal2 strips over its own gate pads, never through
+# another device's poly.
+#
 # Both gates are contacted at both ends of every finger, as the RF model
 # assumes (ngcon = 2). The inner strips of G and VCAS face each other
 # between the devices, so S2 joins through metal3 straps at both ends.
@@ -507,16 +514,33 @@ cellname create measure
 # side, which halves the D to S2 coupling of the 6 um fingers.
 
 cellname create gain_cell
-lassign $size(gain.M1) w1 l1 nf1
-lassign $size(gain.M2) w2 l2 nf2
+lassign $size(gain.M1) w1 l1 nf1 units1
+lassign $size(gain.M2) w2 l2 nf2 units2
 set wf1 [expr {double($w1) / $nf1}]
 set wf2 [expr {double($w2) / $nf2}]
-set m1 [device sg13_lv_nmos w [ongrid $wf1] l $l1 nf $nf1 m 1 conn_gates 1 topc 1 botc 1 guard 0 viadrn -50 viasrc +50]
-set m2 [device sg13_lv_nmos w [ongrid $wf2] l $l2 nf $nf2 m 1 conn_gates 1 topc 1 botc 1 guard 0 viadrn -50 viasrc +50]
+set m1 [device sg13_lv_nmos w [ongrid $wf1] l $l1 nf [expr {$nf1 / $units1}] m 1 conn_gates 1 topc 1 botc 1 guard 0 viadrn -50 viasrc +50]
+set m2 [device sg13_lv_nmos w [ongrid $wf2] l $l2 nf [expr {$nf2 / $units2}] m 1 conn_gates 1 topc 1 botc 1 guard 0 viadrn -50 viasrc +50]
 load gain_cell
 set step [expr {[lindex $term($m1,S1) 0] - [lindex $term($m1,D0) 0]}]
-set half1 [lindex $extent($m1) 2]
-set half2 [lindex $extent($m2) 2]
+
+# M1 and M2 are each a row of identical devices that share their end
+# columns, so the row has the columns of one device of all the fingers
+proc row_of {cell name units x y} {
+    global step
+    set nf [dict get [cellname list property $cell parameters] nf]
+    set first [expr {$x - ($units - 1) * $nf * $step / 2.0}]
+    set xs {}
+    for {set k 0} {$k < $units} {incr k} {
+        set xk [expr {$first + $k * $nf * $step}]
+        place $cell ${name}_[expr {$k + 1}] $xk $y
+        lassign [columns $cell $xk $y] cols bot top
+        if {$k > 0} {set cols [lrange $cols 1 end]}
+        lappend xs {*}$cols
+    }
+    return [list $xs $bot $top]
+}
+set half1 [expr {[lindex $extent($m1) 2] + ($units1 - 1) * $nf1 / $units1 * $step / 2.0}]
+set half2 [expr {[lindex $extent($m2) 2] + ($units2 - 1) * $nf2 / $units2 * $step / 2.0}]
 set xl 3.0
 set xc [expr {$xl + max($half1, $half2 - $step)}]
 set xr [expr {$xc + max($half1, $half2 + $step)}]
@@ -533,10 +557,8 @@ set c1_left [expr {$lane_d + 4.0}]
 # TopMetal1 needs 1.64 um (TM1.b), and a MIM's top plate ends 0.8 um inside
 # its metal5 plate, so the pitch keeps C1 clear of the next gate lane.
 set pitch [expr {$c1_left + $cw + 1.2 - 0.8 + 1.64 + 1.2 - $lane_g + 0.2}]
-place $m1 M1 $xc $y1
-place $m2 M2 [expr {$xc + $step}] $y2
-lassign [columns $m1 $xc $y1] cols1 bot1 top1
-lassign [columns $m2 [expr {$xc + $step}] $y2] cols2 bot2 top2
+lassign [row_of $m1 M1 $units1 $xc $y1] cols1 bot1 top1
+lassign [row_of $m2 M2 $units2 [expr {$xc + $step}] $y2] cols2 bot2 top2
 
 # S2: straps over M1's drains and M2's sources, joined at both ends
 set drains1 [every_other $cols1 0]
@@ -588,6 +610,18 @@ set c1y [expr {0.5 + $cl / 2.0 + 0.6}]
 cap gain.C1 C1 $c1x $c1y
 wire 6 1.64 [expr {$vcas_x - 1.0}] $vcas_y [expr {$c1_left + 2.0}] $vcas_y
 foreach x [list [expr {$c1_left + 2.0}] [expr {$c1_left + $cw - 1.0}]] {stack $x 0.8 3 5}
+
+# gate tap pad over M2, its top plate on the lane and its bottom plate
+# dropping to the VSS bus on metal5
+lassign $size(pad.G) pw pl
+set padx [expr {$lane_g + 1.0 + 1.64 + 0.2 + $pw / 2.0}]
+set pady [expr {$vcas_y + 1.5 + $pl / 2.0 + 0.6}]
+cap pad.G XpadG $padx $pady
+wire 6 1.64 $lane_g $pady $padx $pady
+stack $lane_g $pady 6 7
+set x [expr {$padx + $pw / 2.0 + 0.1}]
+wire 5 1.0 $x $pady $x 0.5
+stack $x 0.5 3 5
 set gain_height [expr {$c1y + $cl / 2.0 + 0.6}]
 
 # ------------------------------------------------------------------

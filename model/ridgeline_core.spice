@@ -22,6 +22,11 @@ Nbias IREF VGT VCAS VTRIMG VTRIMD VSS bias_stage
 
 * tap padding as drawn
 XpadG1 G1 VSS cap_cmim w=3.0e-6 l=3.0e-6 m=1
+XtapG1 G1 VSS cap_cmim w=3.6e-6 l=3.6e-6 m=1
+XtapG2 G2 VSS cap_cmim w=3.6e-6 l=3.6e-6 m=1
+XtapG3 G3 VSS cap_cmim w=3.6e-6 l=3.6e-6 m=1
+XtapG4 G4 VSS cap_cmim w=3.6e-6 l=3.6e-6 m=1
+XtapG5 G5 VSS cap_cmim w=3.6e-6 l=3.6e-6 m=1
 
 * wiring of the extracted core: each tap and inner node to the quiet nets,
 * the gate-drain coupling, and the couplings to the inner node and VCAS

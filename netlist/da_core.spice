@@ -27,5 +27,10 @@ Xservo IREF VGT VTRIMG VTRIMD VTRIMG VTRIMD VDD VSS term_servo
 * pad stands in for that load. Drain taps need no pad: M2 at 168 um gives
 * 105 fF, and with the SENSE load (10 fF) and wiring they reach 120 fF.
 XpadG1 G1 VSS cap_cmim w=3.0e-6 l=3.0e-6 m=1
+XtapG1 G1 VSS cap_cmim w=3.6e-6 l=3.6e-6 m=1
+XtapG2 G2 VSS cap_cmim w=3.6e-6 l=3.6e-6 m=1
+XtapG3 G3 VSS cap_cmim w=3.6e-6 l=3.6e-6 m=1
+XtapG4 G4 VSS cap_cmim w=3.6e-6 l=3.6e-6 m=1
+XtapG5 G5 VSS cap_cmim w=3.6e-6 l=3.6e-6 m=1
 
 .ends da_core

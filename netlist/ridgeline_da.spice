@@ -16,12 +16,12 @@ XCin2 IN GIN VSS cap_rfcmim w=70e-6 l=70e-6 wfeed=5e-6
 XCin3 IN GIN VSS cap_rfcmim w=70e-6 l=70e-6 wfeed=5e-6
 
 * gate line, 300 pH a section for 120 fF taps
-XendGin G1 GIN VSS mderived_end lline=300p
-XLg12 G1 G2 coil l=300p
-XLg23 G2 G3 coil l=300p
-XLg34 G3 G4 coil l=300p
-XLg45 G4 G5 coil l=300p
-XendGout G5 GT VSS held_end lline=300p kser=0.8
+XendGin G1 GIN VSS mderived_end lline=320p
+XLg12 G1 G2 coil l=320p
+XLg23 G2 G3 coil l=320p
+XLg34 G3 G4 coil l=320p
+XLg45 G4 G5 coil l=320p
+XendGout G5 GT VSS held_end lline=320p kser=0.8
 Xtermg GT VGT VTRIMG VSS term_gate
 
 * VGT decoupling, undamped so that the termination stays 50 ohm
@@ -37,12 +37,12 @@ XCvgt7 VGT VSS cap_cmim w=70e-6 l=70e-6 m=1
 XCvgt8 VGT VSS cap_cmim w=70e-6 l=70e-6 m=1
 
 * drain line
-XendDin D1 DT VSS held_end lline=330p kser=0.9
-XLd12 D1 D2 coil l=330p
-XLd23 D2 D3 coil l=330p
-XLd34 D3 D4 coil l=330p
-XLd45 D4 D5 coil l=330p
-XendDout D5 OUT VSS mderived_end lline=330p
+XendDin D1 DT VSS held_end lline=345p kser=0.9
+XLd12 D1 D2 coil l=345p
+XLd23 D2 D3 coil l=345p
+XLd34 D3 D4 coil l=345p
+XLd45 D4 D5 coil l=345p
+XendDout D5 OUT VSS mderived_end lline=345p
 Xtermd DT VDD VTRIMD VSS term_drain
 
 * local undamped decoupling at the drain termination

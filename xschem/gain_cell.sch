@@ -12,15 +12,20 @@ T {0.73 pF. At 10 GHz VCAS moves about 14 %
 as much as S2. With RCAS in bias_gen and
 the five cells, the corner 1/(2 pi RCAS 5 C1)
 is near 20 MHz.} 40 -320 0 0 0.2 0.2 {}
-T {168 um, 3 x M1 in 6 um fingers. The low Vgs leaves
-M1 70 mV over vdss at slow_cold (Vds 0.357 V against
-0.287 V). Its drain brings the cell to 105 fF, which
-fills the drain tap without padding. Inner pole
-46 GHz.} 530 -260 0 0 0.2 0.2 {}
-T {56 um in 28 fingers of 2 um, gm 29.1 mS at 1 GHz
-and 27.2 mS at 20 GHz. The gate is 91 fF at 10 GHz
-with its Miller share, held by the 120 fF line taps.
-MR1 in bias_gen copies two 2 um fingers.} 530 -125 0 0 0.2 0.2 {}
+T {168 um as seven devices of four 6 um fingers, each
+over one M1 device. The RF model adds 40 ohm of gate
+offset once a device, and as one device of 28 fingers
+that sat in series with C1 and cost 2.4 GHz at tt and
+0.25 of K at fast_cold (sparam bench, joined extraction).
+Its drain brings the cell to 112 fF, which fills the
+drain tap without padding. Inner pole 48 GHz.} 530 -330 0 0 0.2 0.2 {}
+T {56 um as seven devices of four 2 um fingers, so that
+RG is 7.7 ohm against 42 ohm as one device (ss, 85 C).
+Four fingers, not two, because under three fingers the
+RF model lengthens the charge length by 40 nm. gm 29.1
+mS at 1 GHz and 25.3 mS at 20 GHz, gate 103 fF at
+10 GHz with its Miller share. MR1 in bias_gen copies
+two 2 um fingers.} 530 -150 0 0 0.2 0.2 {}
 N 400 -340 400 -230 {lab=D}
 N 400 -340 680 -340 {lab=D}
 N 400 -170 400 -150 {lab=S2}
@@ -41,9 +46,9 @@ C {ipin.sym} 240 -100 0 0 {name=p1 lab=G}
 C {opin.sym} 680 -340 0 0 {name=p2 lab=D}
 C {ipin.sym} 80 -200 0 0 {name=p3 lab=VCAS}
 C {iopin.sym} 80 0 0 1 {name=p4 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 -100 0 0 {name=M1 l=0.13u w=56u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 -100 0 0 {name=M1 l=0.13u w=8u ng=4 m=7 model=sg13_lv_nmos spiceprefix=X rfmode=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 -200 0 0 {name=M2 l=0.13u w=168u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 -200 0 0 {name=M2 l=0.13u w=24u ng=4 m=7 model=sg13_lv_nmos spiceprefix=X rfmode=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode"}
 C {sg13g2_pr/cap_cmim.sym} 160 -170 0 0 {name=C1 model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
 C {lab_wire.sym} 400 -150 0 0 {name=l1 lab=S2}

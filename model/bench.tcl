@@ -355,13 +355,12 @@ proc bench::core_net {map prefix index net} {
 }
 
 # The RF model adds its gate offset resistance (rgo, 40 ohm) once per
-# instance, so the schematic's M1 of 28 fingers in one instance has it whole,
-# where the extraction, one instance a finger, has a 28th of it. The block
-# runs therefore use the cell as drawn: each RF device of the schematic
-# becomes one finger with m set to the count of its fingers in cell number
-# index of the extracted core, with their mean junction areas and
-# pre_layout=0. A finger drawn reversed is counted with its drain and source
-# swapped back. Other devices are kept as the schematic has them.
+# instance, so the block runs use each cell as drawn: every RF device of the
+# schematic becomes the instances that the project's extraction (one
+# instance a drawn device, with its ng and m, from the GDS's device table)
+# has on the same nets in cell number index of the core, with their junction
+# areas and pre_layout=0. An instance drawn reversed has its drain and
+# source areas swapped back. Other devices are kept as the schematic has them.
 proc bench::drawn_cell {netlist cell prefix index pins} {
     set text [read_text $netlist]
     lassign [subckt_body $text $cell] header body
@@ -387,7 +386,8 @@ proc bench::drawn_cell {netlist cell prefix index pins} {
         set fingers [expr {[dict get $parameters ng] * $copies}]
 
         set count 0
-        set areas [dict create as 0.0 ad 0.0 ps 0.0 pd 0.0]
+        set drawn_width 0.0
+        set parts {}
         foreach core_line $core {
             set found [regexp -inline -all {\S+} $core_line]
             if {[llength $found] < 6 || ![string equal -nocase [lindex $found 5] $model]} {
@@ -404,28 +404,37 @@ proc bench::drawn_cell {netlist cell prefix index pins} {
             } else {
                 continue
             }
-            set finger [device_parameters [lrange $found 6 end]]
-            if {abs([si [dict get $finger l]] - [si [dict get $parameters l]]) > 1e-9} {
+            set instance [device_parameters [lrange $found 6 end]]
+            if {abs([si [dict get $instance l]] - [si [dict get $parameters l]]) > 1e-9} {
                 continue
             }
-            set finger_width [si [dict get $finger w]]
-            incr count
-            foreach {own other} {as ad ps pd} {
-                set name_own [expr {$flip ? $other : $own}]
-                set name_other [expr {$flip ? $own : $other}]
-                dict set areas $own [expr {[dict get $areas $own] + [si [dict get $finger $name_own]]}]
-                dict set areas $other [expr {[dict get $areas $other] + [si [dict get $finger $name_other]]}]
+            foreach key {ng m} {
+                if {![dict exists $instance $key]} {
+                    error "model bench: the core's $core_line has no $key, so it is no joined extraction"
+                }
             }
+            set instance_ng [dict get $instance ng]
+            set instance_m [dict get $instance m]
+            incr count [expr {$instance_ng * $instance_m}]
+            set drawn_width [expr {$drawn_width + [si [dict get $instance w]] * $instance_m}]
+            set values {}
+            foreach key {as ad ps pd} {
+                set taken [expr {$flip ? [dict get {as ad ad as ps pd pd ps} $key] : $key}]
+                lappend values [format "%s=%.6g" $key [si [dict get $instance $taken]]]
+            }
+            lappend parts [format "%s %s %s %s %s w=%.6g l=%s ng=%d m=%d %s pre_layout=0 rfmode=1" \
+                $drain $gate $source $bulk $model [si [dict get $instance w]] \
+                [dict get $parameters l] $instance_ng $instance_m [join $values]]
         }
-        if {$count != $fingers || ($count && abs($count * $finger_width - $width) > 1e-9)} {
+
+        # one instance keeps the schematic's name, which the block runs probe
+        set part 0
+        foreach text $parts {
+            lappend lines [expr {[llength $parts] == 1 ? "$name $text" : "${name}_[incr part] $text"}]
+        }
+        if {$count != $fingers || abs($drawn_width - $width) > 1e-9} {
             error "model bench: $name of $cell has $fingers fingers in the schematic, but cell $index of the extraction has $count of its gate, drain and source"
         }
-        set values {}
-        foreach key {as ad ps pd} {
-            lappend values [format "%s=%.6g" $key [expr {[dict get $areas $key] / $count}]]
-        }
-        lappend lines [format "%s %s %s %s %s %s w=%.6g l=%s ng=1 m=%d %s pre_layout=0 rfmode=1" \
-            $name $drain $gate $source $bulk $model $finger_width [dict get $parameters l] $count [join $values]]
     }
     lappend lines ".ends ${cell}_drawn"
     return "[join $lines \n]\n"

@@ -212,6 +212,7 @@ proc join::device {entry instances} {
     lassign $nodes drain gate source bulk
     set flags [dict remove $params ad as pd ps w l]
     set sums {ad 0.0 as 0.0 pd 0.0 ps 0.0}
+    set oriented {}
     foreach instance $instances {
         lassign $instance name nodes2 model2 params2
         lassign $nodes2 drain2 gate2 source2 bulk2
@@ -235,13 +236,16 @@ proc join::device {entry instances} {
         } else {
             fail "$path mixes source and drain nets ($name)"
         }
+        set areas {ad 0.0 as 0.0 pd 0.0 ps 0.0}
         foreach {from to} $order {
             if {[dict exists $params2 $from]} {
-                dict set sums $to [expr {[dict get $sums $to] + [number [dict get $params2 $from]]}]
+                dict set areas $to [number [dict get $params2 $from]]
+                dict set sums $to [expr {[dict get $sums $to] + [dict get $areas $to]}]
             }
         }
+        lappend oriented [list $name $areas]
     }
-    return [list [list $drain $gate $source $bulk] $model [dict merge $flags $sums] $ng [lindex $first 0]]
+    return [list [list $drain $gate $source $bulk] $model [dict merge $flags $sums] $ng [lindex $first 0] $oriented]
 }
 
 # SI value in the netlist's style
@@ -249,55 +253,95 @@ proc join::value {number} {
     return [format %.6g $number]
 }
 
-# Joined instance lines. Identical drawn devices on the same nets become one
-# line with m; with bound set every finger is an instance (ng=1, m=fingers).
+# Areas turned round for an instance drawn the other way
+proc join::turned {areas} {
+    return [dict create ad [dict get $areas as] as [dict get $areas ad] pd [dict get $areas ps] ps [dict get $areas pd]]
+}
+
+# Joined instance lines: one a drawn device, and identical drawn devices on
+# the same nets (junction areas too) one line with m. With bound set every
+# finger is an instance (ng=1) and identical fingers share a line.
 proc join::lines {joined widths lengths bound} {
     set groups [dict create]
     foreach device $joined width $widths length $lengths {
-        lassign $device nodes model params ng name
+        lassign $device nodes model params ng name oriented
         lassign $nodes drain gate source bulk
         set flags [dict remove $params ad as pd ps]
-        set key [list $model $gate $bulk [lsort [list $drain $source]] $ng $width $length $flags]
-        dict lappend groups $key [list $name $nodes $params]
+        set key [list $model $gate $bulk [lsort [list $drain $source]] $width $length $flags]
+        if {$bound} {
+            set parts [lmap finger $oriented {list [lindex $finger 0] $nodes [lindex $finger 1] 1}]
+        } else {
+            set parts [list [list $name $nodes [dict filter $params key ad as pd ps] $ng]]
+        }
+
+        # the first part on a key sets the orientation of the rest
+        foreach part $parts {
+            lassign $part name2 nodes2 areas fingers
+            if {[dict exists $groups $key]} {
+                set first [lindex [dict get $groups $key] 0 1]
+                if {[lindex $first 0] ne [lindex $nodes2 0]} {
+                    set nodes2 $first
+                    set areas [turned $areas]
+                }
+            }
+            set values [lmap area {ad pd as ps} {value [dict get $areas $area]}]
+            dict lappend groups $key [list $name2 $nodes2 $values $fingers]
+        }
     }
     set result {}
     dict for {key members} $groups {
-        lassign $key model - - - ng width length flags
-        set count [llength $members]
-        lassign [lindex $members 0] name nodes
-        set sums {ad 0.0 as 0.0 pd 0.0 ps 0.0}
-
-        # a device drawn the other way round adds its source side to the drain
+        lassign $key model - - - width length flags
+        set alike [dict create]
         foreach member $members {
-            lassign $member - nodes2 params2
-            set order {ad ad as as pd pd ps ps}
-            if {[lindex $nodes2 0] ne [lindex $nodes 0]} {
-                set order {ad as as ad pd ps ps pd}
+            lassign $member name nodes values fingers
+            dict lappend alike [list $nodes $values $fingers] $name
+        }
+        dict for {shape names} $alike {
+            lassign $shape nodes values fingers
+            set line "[lindex $names 0] [join $nodes] $model"
+            foreach area {ad pd as ps} number $values {
+                append line " $area=$number"
             }
-            foreach {from to} $order {
-                dict set sums $to [expr {[dict get $sums $to] + [dict get $params2 $from]}]
+            append line " w=[value [expr {$width * $fingers * 1e-6}]] l=[value [expr {$length * 1e-6}]]"
+            append line " ng=$fingers m=[llength $names]"
+            dict for {flag setting} $flags {
+                append line " $flag=$setting"
             }
+            lappend result $line
         }
-        if {$bound} {
-            set instances [expr {$count * $ng}]
-            set w $width
-            set fingers 1
-        } else {
-            set instances $count
-            set w [expr {$width * $ng}]
-            set fingers $ng
-        }
-        set line "$name [join $nodes] $model"
-        foreach area {ad pd as ps} {
-            append line " $area=[value [expr {[dict get $sums $area] / $instances}]]"
-        }
-        append line " w=[value [expr {$w * 1e-6}]] l=[value [expr {$length * 1e-6}]] ng=$fingers m=$instances"
-        dict for {flag setting} $flags {
-            append line " $flag=$setting"
-        }
-        lappend result $line
     }
     return $result
+}
+
+# MOS instances as a sorted list of single fingers, each with its source
+# and drain in name order, m expanded, numbers as numbers
+proc join::expand {lines} {
+    set result {}
+    foreach instance [instances [join $lines \n]] {
+        lassign $instance - nodes model params
+        if {![is_mos $model]} {
+            continue
+        }
+        lassign $nodes drain gate source bulk
+        set count [expr {[dict exists $params m] ? [dict get $params m] : 1}]
+        set ng [expr {[dict exists $params ng] ? [dict get $params ng] : 1}]
+        if {$ng != 1} {
+            fail "expand takes single fingers, not ng=$ng"
+        }
+        set values [dict create]
+        dict for {key setting} [dict remove $params m ng] {
+            dict set values $key [expr {$key in {w l ad as pd ps} ? [format %.5g [number $setting]] : $setting}]
+        }
+        if {[string compare $source $drain] < 0} {
+            set values [dict merge $values [turned $values]]
+            lassign [list $source $drain] drain source
+        }
+        set values [lsort -stride 2 -index 0 $values]
+        for {set i 0} {$i < $count} {incr i} {
+            lappend result [list $drain $gate $source $bulk $model $values]
+        }
+    }
+    return [lsort $result]
 }
 
 # The whole join: the joined netlist's text and the bound's
@@ -387,6 +431,11 @@ proc join::run {ext_text log_text magic_text final_text table_text} {
             lappend kept $line
         }
         lappend texts [join $kept \n]
+    }
+
+    # the bound must be signoff's circuit, finger for finger
+    if {[expand [split [lindex $texts 1] \n]] ne [expand [split $final_text \n]]} {
+        fail "the bound's fingers are not the netlist's"
     }
     return $texts
 }

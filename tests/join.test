@@ -102,10 +102,17 @@ test join-count {seven MOS instances from twenty fingers, and the rest of the ne
         [regexp -line {^Cw0 out VSS 1e-15$} $text] [regexp -line {^\.subckt cell out in bias tail VDD VSS$} $text]
 } -result {7 1 1 1}
 
-test join-bound {the bound has every finger its own instance} -body {
-    set device [line_at [lindex [joined] 1] {out in VSS VSS}]
-    list [dict get $device ng] [dict get $device m] [dict get $device w] [dict get $device ad]
-} -result {1 4 1e-06 3.5e-13}
+test join-bound {the bound has every finger its own instance, identical fingers sharing a line} -body {
+    lsort [lmap line [mos [lindex [joined] 1]] {
+        expr {[lrange $line 1 4] eq {out in VSS VSS}
+            ? [join [regexp -all -inline {(?:ad|w|l|ng|m)=\S+} $line]] : [continue]}
+    }]
+} -result {{ad=3e-13 w=1e-06 l=1.3e-07 ng=1 m=2} {ad=4e-13 w=1e-06 l=1.3e-07 ng=1 m=2}}
+
+test join-bound-names {every instance of the bound has its own name} -body {
+    set names [lmap line [mos [lindex [joined] 1]] {lindex $line 0}]
+    expr {[llength $names] == [llength [lsort -unique $names]]}
+} -result 1
 
 # the fingers hold 28 um of gate, 9.4 um2 of junction area and 89.4 um of
 # junction perimeter

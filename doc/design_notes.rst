@@ -360,6 +360,37 @@ The start-up bench on the extraction
   own row on the bias_gen bench (startup_block), which loads the generator
   with the amplifier's real cells, stands in.
 
+signoff's extraction took the gate offset once a finger
+  The kit's PSP model gives a device RG = (finger terms) / (NF x MULT) +
+  RGO / MULT, with RGO = 40 ohm for sg13_lv_nmos (22 ohm for the PMOS) when
+  rfmode=1, and the kit passes ng as NF and m as MULT. So the fingers of one
+  drawn device carry RGO once, and m drawn devices RGO / m. signoff's
+  extraction writes every finger as its own instance, which put M1's RG at
+  3.4 ohm where the kit, with M1 drawn as one PCell of 28 fingers, gives
+  42 ohm. With rfmode=1 the model card also lengthens the charge length by
+  40 nm under three fingers, so the finger-by-finger netlist gave M1 about
+  75 fF of gate against 52 fF. The design had been tuned on that netlist.
+
+  The project's extraction (``make joined``) now joins each drawn device's
+  fingers into one instance with its ng, and identical drawn devices on the
+  same nets (junction areas too) into one instance with m.
+  ``layout/devices.py`` reads the drawn devices from the GDS, each PCell with
+  its fingers and the box of every gate, and ``scripts/join_fingers.tcl``
+  claims each finger of signoff's netlist by the point that Magic's .ext gives
+  it. The joiner stops on an unclaimed finger, a finger in two devices, a
+  count that differs from the drawn ng, mixed w, l, flags or nets, and on a
+  missing or garbled input (``tests/join.test``). The same devices with every
+  finger its own instance are the low-loss bound (``signoff/bound.toml``),
+  and every join checks that the bound holds exactly signoff's fingers. At tt
+  (``signoff sim signoff/ridgeline.toml sparam --corner tt --samples 0``) the
+  bound gave signoff's S-parameters within 0.0003 dB at every code, and the
+  joined netlist, 83 MOS instances against 846, gave code 10 14.27 GHz
+  against 21.66 GHz, with a four-code run in about 10 s against 280 s.
+  Averaging the junction areas of a device's fingers moved S22 by up to
+  0.09 dB, because Magic puts each diffusion node's whole area on one
+  finger, so the joiner sums areas by device and merges only instances
+  whose areas agree.
+
 Stage model
 -----------
 

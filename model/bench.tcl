@@ -385,9 +385,11 @@ proc bench::drawn_cell {netlist cell prefix index pins} {
         set width [expr {[si [dict get $parameters w]] * $copies}]
         set fingers [expr {[dict get $parameters ng] * $copies}]
 
+        # the instances on these nets, which must agree in ng and w
         set count 0
-        set drawn_width 0.0
-        set parts {}
+        set copies_drawn 0
+        set shape ""
+        set areas [dict create as 0.0 ad 0.0 ps 0.0 pd 0.0]
         foreach core_line $core {
             set found [regexp -inline -all {\S+} $core_line]
             if {[llength $found] < 6 || ![string equal -nocase [lindex $found 5] $model]} {
@@ -413,28 +415,32 @@ proc bench::drawn_cell {netlist cell prefix index pins} {
                     error "model bench: the core's $core_line has no $key, so it is no joined extraction"
                 }
             }
-            set instance_ng [dict get $instance ng]
+            set this [list [dict get $instance ng] [format %.6g [si [dict get $instance w]]]]
+            if {$shape ne "" && $this ne $shape} {
+                error "model bench: $name of $cell is drawn as devices of [lindex $shape 0] and [lindex $this 0] fingers in cell $index, which one instance cannot stand for"
+            }
+            set shape $this
             set instance_m [dict get $instance m]
-            incr count [expr {$instance_ng * $instance_m}]
-            set drawn_width [expr {$drawn_width + [si [dict get $instance w]] * $instance_m}]
-            set values {}
+            incr count [expr {[dict get $instance ng] * $instance_m}]
+            incr copies_drawn $instance_m
             foreach key {as ad ps pd} {
                 set taken [expr {$flip ? [dict get {as ad ad as ps pd pd ps} $key] : $key}]
-                lappend values [format "%s=%.6g" $key [si [dict get $instance $taken]]]
+                dict set areas $key [expr {[dict get $areas $key] + $instance_m * [si [dict get $instance $taken]]}]
             }
-            lappend parts [format "%s %s %s %s %s w=%.6g l=%s ng=%d m=%d %s pre_layout=0 rfmode=1" \
-                $drain $gate $source $bulk $model [si [dict get $instance w]] \
-                [dict get $parameters l] $instance_ng $instance_m [join $values]]
         }
-
-        # one instance keeps the schematic's name, which the block runs probe
-        set part 0
-        foreach text $parts {
-            lappend lines [expr {[llength $parts] == 1 ? "$name $text" : "${name}_[incr part] $text"}]
-        }
-        if {$count != $fingers || abs($drawn_width - $width) > 1e-9} {
+        if {$count != $fingers || ($count && abs($copies_drawn * [lindex $shape 1] - $width) > 1e-9)} {
             error "model bench: $name of $cell has $fingers fingers in the schematic, but cell $index of the extraction has $count of its gate, drain and source"
         }
+
+        # one instance keeps the schematic's name, which the block runs
+        # probe; drawn devices whose junction areas differ share the mean
+        set values {}
+        foreach key {as ad ps pd} {
+            lappend values [format "%s=%.6g" $key [expr {[dict get $areas $key] / $copies_drawn}]]
+        }
+        lappend lines [format "%s %s %s %s %s %s w=%s l=%s ng=%d m=%d %s pre_layout=0 rfmode=1" \
+            $name $drain $gate $source $bulk $model [lindex $shape 1] [dict get $parameters l] \
+            [lindex $shape 0] $copies_drawn [join $values]]
     }
     lappend lines ".ends ${cell}_drawn"
     return "[join $lines \n]\n"

@@ -71,6 +71,9 @@ foreach t1 0 1
   end
 
   * Gm from SENSE to INJ, INJ shorted
+  * Each ac starts on an empty plot, so that a failed one leaves no vectors of
+  * the last analysis to measure.
+  setplot new
   ac dec 50 1e8 1e11
   let omega = 2*pi*real(frequency)
   let gm = -i(vinj)/v(sense)
@@ -116,6 +119,7 @@ foreach t1 0 1
   if $code = 00
     alter vsense acmag=0
     alter vinj acmag=1
+    setplot new
     ac dec 50 1e8 1e11
     let omega = 2*pi*real(frequency)
     let cinj_v = imag(-i(vinj))/omega*1e15
@@ -129,6 +133,7 @@ foreach t1 0 1
   if $code = 10
     alter vsense acmag=0
     alter vinj acmag=1
+    setplot new
     ac dec 50 1e8 1e11
     let ginj_c10 = real(-i(vinj))*1e3
     meas ac ginj_20g_ms_c10 find ginj_c10 at=20e9

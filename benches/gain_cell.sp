@@ -33,6 +33,9 @@ let vds2_v = v(d) - v(xdut.s2)
 print id_ma vds1_v vds2_v
 
 * gm and input, drain shorted
+* Each ac starts on an empty plot, so that a failed one leaves no vectors of
+* the last analysis to measure.
+setplot new
 ac lin 20 1e9 20e9
 let omega = 2*pi*real(frequency)
 let gm = -i(vdrain)/v(g)
@@ -47,6 +50,7 @@ print gm_1g_ms gm_20g_ms gm_ratio_20g cin_ff
 alter vgate acmag=0
 alter rgate resistance=1m
 alter vdrain acmag=1
+setplot new
 ac lin 20 1e9 20e9
 let omega = 2*pi*real(frequency)
 let y22 = -i(vdrain)
@@ -58,6 +62,7 @@ print cout_ff rout_ohm
 alter rgate resistance=25
 alter vdrain acmag=0
 alter iinner acmag=1
+setplot new
 ac lin 20 1e9 20e9
 let yinner = 1/v(xdut.s2)
 let inner_pole_ghz = real(yinner[9])/imag(yinner[9])*real(frequency[9])/1e9

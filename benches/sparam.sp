@@ -19,6 +19,10 @@ foreach t1 0 1
   let level0 = $t0 * vtop
   alter vtrim1 dc = $&level1
   alter vtrim0 dc = $&level0
+* A failed sp leaves the previous plot current, and wrs2p would write the
+* previous code's data under this code's name. On an empty plot it writes
+* nothing, so the post finds the file missing.
+  setplot new
   sp dec 100 100e6 60e9
   let Rbase = 50
   wrs2p sparam_c{$t1}{$t0}.s2p

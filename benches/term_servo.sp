@@ -73,13 +73,18 @@ foreach dev gm6 gm7 gm8 dm6 dm7 dm8 mf6 mf7 mf8
 end
 print sat_margin_mv
 
+* Each ac starts on an empty plot, so that a failed one leaves no vectors of
+* the last analysis to measure.
+
 * each end's resistance at 1 GHz, a unit current into its line terminal
 alter iendg ac = 1
+setplot new
 ac lin 1 1e9 1e9
 let term_g_ohm = real(v(gate_end) - v(vgt))
 print term_g_ohm
 alter iendg ac = 0
 alter iendd ac = 1
+setplot new
 ac lin 1 1e9 1e9
 let term_d_ohm = real(v(drain_end) - v(vdd))
 print term_d_ohm
@@ -87,6 +92,7 @@ alter iendd ac = 0
 
 * loop gains, T = -v(out)/v(in) across each break
 alter vinjg ac = 1
+setplot new
 ac dec 40 1 1e9
 let loop_g = -v(vtrimg)/v(vrepg)
 let loop_g_db = db(loop_g)
@@ -97,6 +103,7 @@ let pm_g_deg = 180 + phase_g
 print ugf_g_hz pm_g_deg
 alter vinjg ac = 0
 alter vinjd ac = 1
+setplot new
 ac dec 40 1 1e9
 let loop_d = -v(vtrimd)/v(vrepd)
 let loop_d_db = db(loop_d)

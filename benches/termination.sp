@@ -29,6 +29,9 @@ let vgt_v = v(xdut.vgt)
 let vdt_drop_mv = (v(vdd_pin) - v(xdut.dt))*1e3
 print vtrimg_v vtrimd_v vgt_v vdt_drop_mv
 
+* Each ac starts on an empty plot, so that a failed one leaves no vectors of
+* the last analysis to measure.
+setplot new
 ac lin 1 1e9 1e9
 let term_g_ohm = real(1/(-i(vgtest)))
 let term_d_ohm = real(1/(-i(vdtest)))

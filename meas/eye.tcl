@@ -1,9 +1,10 @@
 # Eye opening at the load over the incident swing, at the best sampling phase
-#   tclsh meas/eye.tcl [FOLDER]   reads FOLDER/eye.dat: time, v(pattern), v(load)
+#   tclsh meas/eye.tcl [FOLDER]   reads FOLDER/run.log and FOLDER/eye.dat: time, v(pattern), v(load)
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here table.tcl]
 source [file join $here prbs.tcl]
+source [file join $here runlog.tcl]
 
 namespace eval eye {
     # The gain cells are common-source stages, so the amplifier inverts.
@@ -61,6 +62,7 @@ proc eye::measure {times values {invert 1}} {
 
 proc eye::main {folder} {
     variable invert
+    runlog::check $folder
     set data [table::read [file join $folder eye.dat] 3]
     set result [measure [table::column $data 0] [table::column $data 2] $invert]
     set opening [dict get $result opening]

@@ -1,9 +1,10 @@
 # Noise figure from the .noise bench
-#   tclsh meas/noise.tcl [FOLDER]   reads FOLDER/noise.dat and FOLDER/resistor_*.dat
+#   tclsh meas/noise.tcl [FOLDER]   reads FOLDER/run.log, FOLDER/noise.dat and FOLDER/resistor_*.dat
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here table.tcl]
 source [file join $here rf.tcl]
+source [file join $here runlog.tcl]
 
 namespace eval noise {
     variable boltzmann 1.380649e-23
@@ -85,6 +86,7 @@ proc noise::resistor_ratio {kind product ideal} {
 
 proc noise::main {folder} {
     variable band
+    runlog::check $folder
 
     # kit resistors must make thermal noise, or the figure reads low
     set ideal [product [file join $folder resistor_ideal.dat]]

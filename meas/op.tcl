@@ -1,6 +1,8 @@
 # Saturation margin from the operating-point tables of the op bench
 #   tclsh meas/op.tcl [FOLDER]   reads FOLDER/run.log; VDD from SIGNOFF_VDD
 
+source [file join [file dirname [file normalize [info script]]] runlog.tcl]
+
 namespace eval op {
     # a device is judged when it sits in the core, carries bias current and
     # is not a switch driven to the rail
@@ -62,6 +64,22 @@ proc op::devices {text} {
     return $found
 }
 
+# show prints the circuit's last state, so after a failed op the previous
+# code's tables come again
+proc op::distinct {devices} {
+    set tables {}
+    foreach device $devices {
+        dict lappend tables [lindex $device 0] [lrange $device 1 end]
+    }
+    set seen {}
+    dict for {code table} $tables {
+        if {[dict exists $seen $table]} {
+            error "op: the tables of trim codes [dict get $seen $table] and $code are identical, so one code's operating point is missing"
+        }
+        dict set seen $table $code
+    }
+}
+
 # least margin over the judged devices: {margin_v code model}
 proc op::worst {devices vdd} {
     variable prefix
@@ -103,14 +121,13 @@ proc op::worst {devices vdd} {
 }
 
 proc op::main {folder vdd} {
-    set path [file join $folder run.log]
-    if {![file exists $path]} {
-        error "op: no $path"
-    }
-    set handle [open $path]
+    runlog::check $folder
+    set handle [open [file join $folder run.log]]
     set text [read $handle]
     close $handle
-    lassign [worst [devices $text] $vdd] margin code model
+    set devices [devices $text]
+    distinct $devices
+    lassign [worst $devices $vdd] margin code model
     puts "worst device: $model at trim code $code"
     puts [format "sat_margin_mv = %.2f" [expr {1000.0 * $margin}]]
 }

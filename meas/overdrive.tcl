@@ -1,11 +1,12 @@
 # Maximum input power: the last gain cell's device voltages against the
 # thin-oxide rating, from the stepped 10 GHz overdrive transient
-#   tclsh meas/overdrive.tcl [FOLDER]   reads FOLDER/overdrive.dat:
+#   tclsh meas/overdrive.tcl [FOLDER]   reads FOLDER/run.log and FOLDER/overdrive.dat:
 #   time, v(source), v(load), D5, S2 of gain cell 5, VCAS, G5
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here table.tcl]
 source [file join $here p1db.tcl]
+source [file join $here runlog.tcl]
 
 namespace eval overdrive {
     # sg13_lv rating. The kit's model parameters for the low-voltage MOS give
@@ -105,6 +106,7 @@ proc overdrive::read {path} {
 proc overdrive::main {folder} {
     variable rating
     variable step_time
+    runlog::check $folder
     set table [read [file join $folder overdrive.dat]]
     set steps [steps $table]
 

@@ -1,9 +1,10 @@
 # Output 1 dB compression from the stepped 10 GHz transient
-#   tclsh meas/p1db.tcl [FOLDER]   reads FOLDER/p1db.dat: time, v(source), v(load)
+#   tclsh meas/p1db.tcl [FOLDER]   reads FOLDER/run.log and FOLDER/p1db.dat: time, v(source), v(load)
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here table.tcl]
 source [file join $here dft.tcl]
+source [file join $here runlog.tcl]
 
 namespace eval p1db {
     variable carrier 10e9
@@ -93,6 +94,7 @@ proc p1db::measure {folder} {
 }
 
 proc p1db::main {folder} {
+    runlog::check $folder
     lassign [measure $folder] gain p1db
     puts [format "gain_small_db = %.3f" $gain]
     puts [format "p1db_dbm = %.3f" $p1db]

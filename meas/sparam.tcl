@@ -1,16 +1,19 @@
 # Post of the sparam bench: reads the four trim codes' Touchstone files from
 # the run folder and prints the small-signal figures.
-#   tclsh meas/sparam.tcl [FOLDER]
+#   tclsh meas/sparam.tcl [FOLDER]   reads FOLDER/run.log and FOLDER/sparam_c*.s2p
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here touchstone.tcl]
 source [file join $here rf.tcl]
+source [file join $here runlog.tcl]
 
 proc main {folder} {
+    runlog::check $folder
     set codes {00 01 10 11}
     foreach code $codes {
         set data($code) [touchstone::read [file join $folder sparam_c$code.s2p]]
     }
+    runlog::distinct [lmap code $codes {file join $folder sparam_c$code.s2p}]
 
     # default code 10
     set main $data(10)

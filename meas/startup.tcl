@@ -1,8 +1,9 @@
 # Start-up settling after a late IREF
-#   tclsh meas/startup.tcl [FOLDER]   reads FOLDER/startup.dat: time, iref_ua, then each watched signal
+#   tclsh meas/startup.tcl [FOLDER]   reads FOLDER/run.log and FOLDER/startup.dat: time, iref_ua, then each watched signal
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here table.tcl]
+source [file join $here runlog.tcl]
 
 namespace eval startup {
     variable band 0.01
@@ -71,6 +72,7 @@ proc startup::settle {name times values from} {
 }
 
 proc startup::main {folder} {
+    runlog::check $folder
     set data [table::read [file join $folder startup.dat]]
     set names [dict get $data names]
     if {[llength $names] < 3 || [lindex $names 1] ne "iref_ua"} {

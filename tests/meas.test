@@ -13,6 +13,11 @@ proc case {name} {
     return [touchstone::read [file join $::cases $name]]
 }
 
+# a clean ngspice log, which every post checks before it reads its data
+proc clean_log {folder} {
+    file copy -force [file join $::cases run_gmin.log] [file join $folder run.log]
+}
+
 proc capture {args} {
     rename ::puts ::real_puts
     set ::captured {}
@@ -117,13 +122,15 @@ test k-swapped {swapping the ports leaves K and |Delta| alone} -body {
 
 test sparam-worst-code {the least K and greatest |Delta| over codes, both orders} -setup {
     set folder [makeDirectory sparam_codes]
-    foreach {code name} {00 lowpass.s2p 01 line.s2p 10 lowpass.s2p 11 unstable.s2p} {
+    foreach {code name} {00 lowpass.s2p 01 line.s2p 10 lowpass_8g.s2p 11 unstable.s2p} {
         file copy -force [file join $::cases $name] [file join $folder sparam_c$code.s2p]
     }
+    clean_log $folder
     set other [makeDirectory sparam_codes_reversed]
-    foreach {code name} {00 lowpass.s2p 01 unstable.s2p 10 lowpass.s2p 11 line.s2p} {
+    foreach {code name} {00 lowpass.s2p 01 unstable.s2p 10 lowpass_8g.s2p 11 line.s2p} {
         file copy -force [file join $::cases $name] [file join $other sparam_c$code.s2p]
     }
+    clean_log $other
 } -body {
     set lines {}
     foreach where [list $folder $other] {
@@ -141,6 +148,7 @@ test sparam-worst-code {the least K and greatest |Delta| over codes, both orders
 test sparam-missing-code {a missing code's file fails the post} -setup {
     set folder [makeDirectory sparam_short]
     file copy -force [file join $::cases lowpass.s2p] [file join $folder sparam_c10.s2p]
+    clean_log $folder
 } -body {
     main $folder
 } -cleanup {
@@ -342,6 +350,7 @@ test p1db-short {a run of two steps fails} -body {
 
 test p1db-missing {a run folder with no table fails} -setup {
     set folder [makeDirectory p1db_empty]
+    clean_log $folder
 } -body {
     p1db::main $folder
 } -cleanup {
@@ -366,6 +375,7 @@ proc startup_run {folder end signals} {
     set handle [open [file join $folder startup.dat] w]
     puts $handle [join $lines \n]
     close $handle
+    clean_log $folder
 }
 
 proc startup_figure {folder name} {
@@ -448,6 +458,7 @@ test startup-zero {a signal that ends at zero has no band, which fails} -setup {
 
 test startup-columns {a table without the IREF column fails} -setup {
     set folder [makeDirectory startup_columns]
+    clean_log $folder
     set handle [open [file join $folder startup.dat] w]
     puts $handle "time vgt_v\n0 0\n1e-6 0.5\n2e-6 0.8"
     close $handle
@@ -459,6 +470,7 @@ test startup-columns {a table without the IREF column fails} -setup {
 
 test startup-missing {a run folder with no table fails} -setup {
     set folder [makeDirectory startup_empty]
+    clean_log $folder
 } -body {
     startup::main $folder
 } -cleanup {
@@ -535,12 +547,21 @@ test op-replica {a servo replica PMOS in triode is left out, and a PMOS of anoth
 
 test op-report {the post prints the margin in mV} -setup {
     set folder [makeDirectory op_run]
-    file copy -force [file join $::cases op_tables.log] [file join $folder run.log]
+    set handle [open [file join $folder run.log] w]
+    puts $handle "[op_text run_gmin.log]\n[op_text op_tables.log]"
+    close $handle
 } -body {
     capture op::main $folder 1.2
 } -cleanup {
     removeDirectory op_run
 } -match glob -result {*sat_margin_mv = 40.00*}
+
+test op-same-codes {two codes with the same tables fail, as after a failed op} -body {
+    set text [op_text op_tables.log]
+    set code10 [string range $text [string first "trim code 10" $text] [string first "trim code 11" $text]-1]
+    set head [string range $text 0 [string first "trim code 11" $text]-1]
+    op::distinct [op::devices "$head[string map {"trim code 10" "trim code 11"} $code10]"]
+} -returnCodes error -match glob -result {*trim codes 10 and 11 are identical*}
 
 test op-garbled {a MOS table with a word for a number fails with its line} -body {
     op::devices [string map {0.350000 abc} [op_text op_tables.log]]

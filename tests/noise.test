@@ -76,6 +76,6 @@ test noise-garbled {a garbled spectrum fails with its line number} -body {
 
 test noise-missing {a missing run fails} -body {
     noise::main [file join $cases not_there]
-} -returnCodes error -match glob -result {*no file*resistor_ideal.dat}
+} -returnCodes error -match glob -result {*no file*not_there*run.log}
 
 cleanupTests

@@ -99,6 +99,6 @@ test overdrive-columns {a table of the p1db bench's three columns fails} -body {
 
 test overdrive-missing {a missing run fails} -body {
     overdrive::main [file join $cases not_there]
-} -returnCodes error -match glob -result {*no file*overdrive.dat}
+} -returnCodes error -match glob -result {*no file*not_there*run.log}
 
 cleanupTests

@@ -57,6 +57,13 @@ set lowpass [sweep 0.1e9 30e9 0.1e9 {
     list $f {0.1 0} [list [expr {2.0 / $d}] [expr {-2.0 * $x / $d}]] {0.01 0} {0.2 0}
 }]
 write_case lowpass.s2p "one-pole low-pass, gain 2, pole at 10 GHz, S12 = 0.01" "GHz S RI R 50" $lowpass ri 1e9
+# the same low-pass with its pole at 8 GHz, a second code's file that differs
+set lowpass_8g [sweep 0.1e9 30e9 0.1e9 {
+    set x [expr {$f / 8e9}]
+    set d [expr {1.0 + $x * $x}]
+    list $f {0.1 0} [list [expr {2.0 / $d}] [expr {-2.0 * $x / $d}]] {0.01 0} {0.2 0}
+}]
+write_case lowpass_8g.s2p "one-pole low-pass, gain 2, pole at 8 GHz, S12 = 0.01" "GHz S RI R 50" $lowpass_8g ri 1e9
 set swapped [lmap row $lowpass {lassign $row f s11 s21 s12 s22; list $f $s22 $s12 $s21 $s11}]
 write_case lowpass_swapped.s2p "lowpass.s2p with its ports swapped" "GHz S RI R 50" $swapped ri 1e9
 

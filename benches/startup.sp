@@ -8,10 +8,11 @@ Cblock out load 10n
 Rload load 0 50
 
 .control
-save @iref[current] vdd_pin xdut.vgt xdut.vtrimg xdut.vtrimd xdut.xcore.vcas xdut.xcore.vbc xdut.xcore.vbn
+* Only nets of the top netlist and da_core's ports are probed, so that the
+* schematic and the extraction give the same vectors.
+save @iref[current] vsupply#branch xdut.vgt xdut.vtrimg xdut.vtrimd
 save l.xdut.xenddin.xseries.lcoil#branch l.xdut.xld12.lcoil#branch l.xdut.xld23.lcoil#branch
 save l.xdut.xld34.lcoil#branch l.xdut.xld45.lcoil#branch l.xdut.xenddout.xseries.lcoil#branch
-save xdut.xcore.xcomp2.drain xdut.xcore.xcomp3.drain xdut.xcore.xcomp4.drain xdut.xcore.xcomp5.drain
 * The run goes on 20 us after IREF, so that the post finds the last fifth flat
 * and can take the end as the final value. Steps of at most 10 ns: at 5 ns the
 * tt run was held by the step limit (4,414 points on the extraction, 2,334 at
@@ -34,23 +35,18 @@ let id3_ma = (d23 - d34)*1e3
 let id4_ma = (d34 - d45)*1e3
 let id5_ma = (d45 - dout)*1e3
 
-* compensation tails, as the drop across each cell's Rd (an inner net of the
-* cell, which a drawn core would have to label)
-let vrd2_v = v(vdd_pin) - v(xdut.xcore.xcomp2.drain)
-let vrd3_v = v(vdd_pin) - v(xdut.xcore.xcomp3.drain)
-let vrd4_v = v(vdd_pin) - v(xdut.xcore.xcomp4.drain)
-let vrd5_v = v(vdd_pin) - v(xdut.xcore.xcomp5.drain)
+* supply current, and the part that does not reach the drain line: the four
+* compensation tails, the bias generator, the servo and IREF
+let idd_ma = -i(vsupply)*1e3
+let icore_ma = idd_ma + (din + dout)*1e3
 
 let iref_ua = @iref[current]*1e6
 let vgt_v = v(xdut.vgt)
 let vtrimg_v = v(xdut.vtrimg)
 let vtrimd_v = v(xdut.vtrimd)
-let vcas_v = v(xdut.xcore.vcas)
-let vbc_v = v(xdut.xcore.vbc)
-let vbn_v = v(xdut.xcore.vbn)
 
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat iref_ua vgt_v vtrimg_v vtrimd_v vcas_v vbc_v vbn_v id1_ma id2_ma id3_ma id4_ma id5_ma vrd2_v vrd3_v vrd4_v vrd5_v
+wrdata startup.dat iref_ua vgt_v vtrimg_v vtrimd_v id1_ma id2_ma id3_ma id4_ma id5_ma idd_ma icore_ma
 .endc
 .end

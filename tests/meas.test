@@ -493,7 +493,7 @@ test op-worst {the comp tail at code 11 holds the least margin, 40 mV} -body {
 
 test op-order {the same tables with the codes reversed give the same device} -body {
     set text [op_text op_tables.log]
-    set blocks [regexp -all -inline {trim code \d\d\n(?:(?!trim code).*\n?)*} $text]
+    set blocks [regexp -all -inline {(?n)trim code \d\d\n(?:(?!trim code).*\n?)*} $text]
     lassign [op::worst [op::devices [join [lreverse $blocks] \n]] 1.2] margin code model
     list [format %.4f $margin] $code $model
 } -result {0.0400 11 xdut.xcore.xcomp2.x}

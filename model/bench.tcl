@@ -2,7 +2,7 @@
 #   tclsh model/bench.tcl   (signoff sets SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST)
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach file {touchstone rf table p1db ip3} {
+foreach file {runlog touchstone rf table p1db ip3} {
     source [file join $root meas $file.tcl]
 }
 
@@ -142,7 +142,7 @@ proc bench::finished {name} {
     dict unset running $name
     set job [dict get $entry job]
     set log [file join [dict get $job folder] run.log]
-    set problem [log_problem $log]
+    set problem [log_problem [dict get $job folder]]
     if {$status && $problem eq ""} {
         set problem "ngspice ended with: $message"
     }
@@ -159,13 +159,15 @@ proc bench::finished {name} {
     pump
 }
 
-# ngspice carries on after many errors, so the log is read for them
-proc bench::log_problem {log} {
-    if {![file exists $log]} {
-        return "no log"
+# The shared check rejects a failed or missing analysis and the transient
+# operating point. ngspice also carries on after an error in the control
+# section, so those lines are read here as well.
+proc bench::log_problem {folder} {
+    if {[catch {runlog::check $folder} message]} {
+        return $message
     }
-    foreach line [split [read_text $log] \n] {
-        if {[regexp -nocase {^\s*error\b|timestep too small|simulation\(s\) aborted|no simulations run|simulation interrupted} $line]} {
+    foreach line [split [read_text [file join $folder run.log]] \n] {
+        if {[regexp -nocase {^\s*error\b|no simulations run|simulation interrupted} $line]} {
             return [string trim $line]
         }
     }
@@ -886,6 +888,9 @@ proc bench::spread_db {data low high} {
 
 proc bench::sparam_figures {model transistor} {
     variable codes
+    foreach folder [list $model $transistor] {
+        runlog::distinct [lmap code $codes {file join $folder sparam_c$code.s2p}]
+    }
     foreach code $codes {
         set m($code) [touchstone::read [file join $model sparam_c$code.s2p]]
         set t($code) [touchstone::read [file join $transistor sparam_c$code.s2p]]

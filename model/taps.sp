@@ -1,9 +1,10 @@
 ridgeline-amp model: admittances at the core's taps, one tap driven at a time
 .include circuit.spice
 
-* The core is biased as in the amplifier: IREF, the decoder's EN levels,
-* the VGT decoupling, the gate taps on VGT and the drain taps on the line
-* level through coils. Each tap has a 0 V port behind a DC block.
+* The core is biased as in the amplifier at code 00, where the fit is made:
+* IREF, the decoder's EN levels, the VGT decoupling, the gate taps on VGT
+* and the drain taps on the line level through coils. Each tap has a 0 V
+* port behind a DC block.
 .param tr1=0 tr0=0
 Vsupply vdd 0 {vdd}
 Iref vdd iref 100u
@@ -51,19 +52,15 @@ Xcore g1 g2 g3 g4 g5 d1 d2 d3 d4 d5 iref en0 en1 en2 off vgt vtrimg vtrimd vdd 0
 .control
 set wr_singlescale
 set wr_vecnames
-foreach t1 0 1
-  alterparam tr1 = $t1
-  reset
-  foreach port g1 g2 g3 g4 g5 d1 d2 d3 d4 d5
-    alter v{$port} acmag=1
-    ac lin 20 1e9 20e9
-    foreach tap g1 g2 g3 g4 g5 d1 d2 d3 d4 d5
-      let re_{$tap} = real(-i(v{$tap}))
-      let im_{$tap} = imag(-i(v{$tap}))
-    end
-    wrdata taps_{$port}_c{$t1}0.dat re_g1 im_g1 re_g2 im_g2 re_g3 im_g3 re_g4 im_g4 re_g5 im_g5 re_d1 im_d1 re_d2 im_d2 re_d3 im_d3 re_d4 im_d4 re_d5 im_d5
-    alter v{$port} acmag=0
+foreach port g1 g2 g3 g4 g5 d1 d2 d3 d4 d5
+  alter v{$port} acmag=1
+  ac lin 20 1e9 20e9
+  foreach tap g1 g2 g3 g4 g5 d1 d2 d3 d4 d5
+    let re_{$tap} = real(-i(v{$tap}))
+    let im_{$tap} = imag(-i(v{$tap}))
   end
+  wrdata taps_{$port}_c00.dat re_g1 im_g1 re_g2 im_g2 re_g3 im_g3 re_g4 im_g4 re_g5 im_g5 re_d1 im_d1 re_d2 im_d2 re_d3 im_d3 re_d4 im_d4 re_d5 im_d5
+  alter v{$port} acmag=0
 end
 .endc
 .end

@@ -602,14 +602,22 @@ proc bench::loss_branch {omega closs rloss} {
     return [divide [complex 0 [expr {$omega * $closs}]] [complex 1 [expr {$omega * $closs * $rloss}]]]
 }
 
-# The gain stage from the cell's block run. The conductances of M1 and M2
-# and M2's capacitances come from their operating points. The rest comes
-# from the admittances and node ratios of the gate, drain, inner-node and
-# VCAS runs, each taken through the stage's own node equations: y12 gives
-# the small Cgd, y11 less Cgd the series Cgs and its loss, the inner-node
-# run Cinner, the VCAS run the decoupling, the inner node in the gate run
-# gm, and what remains of y22 at 1, 10 and 20 GHz the drain's conductance,
-# capacitance and loss branch.
+# M2's own gate behind its gate resistance, from the voltages of VCAS, the
+# inner node and the drain: (c/r + j w (cgs x + cgd d)) / (1/r + j w (cgs + cgd))
+proc bench::cascode_gate {omega rgcas cgscas cgdcas vcas inner drain} {
+    set numerator [add [scale [expr {1.0 / $rgcas}] $vcas] [reactive $omega $cgscas $inner] [reactive $omega $cgdcas $drain]]
+    return [divide $numerator [complex [expr {1.0 / $rgcas}] [expr {$omega * ($cgscas + $cgdcas)}]]]
+}
+
+# The gain stage from the cell's block run. The conductances of M1 and M2,
+# M2's capacitances and its gate resistance come from their operating
+# points. The rest comes from the admittances and node ratios of the gate,
+# drain, inner-node and VCAS runs, each taken through the stage's own node
+# equations, in which M2 is driven from its own gate ci and not from VCAS:
+# y12 gives the small Cgd, y11 less Cgd the series Cgs and its loss, the
+# inner-node run Cinner, the VCAS run the decoupling, the inner node in the
+# gate run gm, and what remains of y22 at 1, 10 and 20 GHz the drain's
+# conductance, capacitance and loss branch.
 proc bench::gain_parameters {values} {
     set pi [expr {acos(-1)}]
     foreach frequency {1g 10g 20g} hertz {1e9 10e9 20e9} {
@@ -621,6 +629,7 @@ proc bench::gain_parameters {values} {
     set ginner [expr {[value $values gain_ginner_ms] * 1e-3}]
     set cgscas [expr {[value $values gain_cgscas_ff] * 1e-15}]
     set cgdcas [expr {[value $values gain_cgdcas_ff] * 1e-15}]
+    set rgcas [value $values gain_rgcas_ohm]
     set rcas [expr {[value $values bias_rcas_kohm] * 1e3}]
 
     set cgd [expr {max(-[lindex [ratio $values y12 10g] 1] / $w(10g), 0.0)}]
@@ -631,36 +640,37 @@ proc bench::gain_parameters {values} {
         error "model bench: the gain cell's input gives Rgate [format %.3g $rgate] ohm and Cgs [format %.3g $cgs] F"
     }
 
-    # inner node: j w cinner = yx - gcas - ginner + gmcas cx - j w cgscas (1 - cx);
+    # inner node: j w cinner = yx - gcas - ginner + gmcas ci - j w cgscas (1 - ci);
     # its real part is left as a check of M1's and M2's conductances
     foreach frequency {1g 10g} {
-        set cx [ratio $values cx $frequency]
-        set inner($frequency) [add [ratio $values yx $frequency] [complex [expr {-$gcas - $ginner}] 0] [scale $gmcas $cx] \
-            [scale -1 [reactive $w($frequency) $cgscas [rf::subtract {1 0} $cx]]]]
+        set ci [cascode_gate $w($frequency) $rgcas $cgscas $cgdcas [ratio $values cx $frequency] {1 0} {0 0}]
+        set inner($frequency) [add [ratio $values yx $frequency] [complex [expr {-$gcas - $ginner}] 0] [scale $gmcas $ci] \
+            [scale -1 [reactive $w($frequency) $cgscas [rf::subtract {1 0} $ci]]]]
     }
     set cinner [expr {max([lindex $inner(10g) 1] / $w(10g), 0.0)}]
     set inner_check [lindex $inner(1g) 0]
 
-    # VCAS: j w ccas = yc - 1/rcas - j w cgscas (1 - xc) - j w cgdcas
-    set xc [ratio $values xc 10g]
+    # VCAS: j w ccas = yc - 1/rcas - (1 - ci)/rgcas
+    set ci [cascode_gate $w(10g) $rgcas $cgscas $cgdcas {1 0} [ratio $values xc 10g] {0 0}]
     set decoupling [rf::subtract [ratio $values yc 10g] \
-        [add [complex [expr {1.0 / $rcas}] 0] [reactive $w(10g) $cgscas [rf::subtract {1 0} $xc]] [complex 0 [expr {$w(10g) * $cgdcas}]]]]
+        [add [complex [expr {1.0 / $rcas}] 0] [scale [expr {1.0 / $rgcas}] [rf::subtract {1 0} $ci]]]]
     set ccas [expr {max([lindex $decoupling 1] / $w(10g), 0.0)}]
 
-    # gm (Vgi/Vg) = gmcas cg - (gcas + ginner + j w cinner) xg + j w cgscas (cg - xg)
-    set cg [ratio $values cg 1g]
+    # gm (Vgi/Vg) = gmcas ci - (gcas + ginner + j w cinner) xg + j w cgscas (ci - xg)
     set xg [ratio $values xg 1g]
-    set current [add [scale $gmcas $cg] [scale -1 [rf::multiply [complex [expr {$gcas + $ginner}] [expr {$w(1g) * $cinner}]] $xg]] \
-        [reactive $w(1g) $cgscas [rf::subtract $cg $xg]]]
+    set ci [cascode_gate $w(1g) $rgcas $cgscas $cgdcas [ratio $values cg 1g] $xg {0 0}]
+    set current [add [scale $gmcas $ci] [scale -1 [rf::multiply [complex [expr {$gcas + $ginner}] [expr {$w(1g) * $cinner}]] $xg]] \
+        [reactive $w(1g) $cgscas [rf::subtract $ci $xg]]]
     set drive [divide {1 0} [complex 1 [expr {$w(1g) * $rgate * $cgs}]]]
     set gm [expr {[rf::magnitude $current] / [rf::magnitude $drive]}]
 
-    # drain: Yout = y22 - gmcas cd + gcas xd - gdscas - j w cgdcas (1 - cd) - j w cgd
+    # drain: Yout = y22 - gmcas ci + gcas xd - gdscas - j w cgdcas (1 - ci) - j w cgd
     foreach frequency {1g 10g 20g} {
-        set cd [ratio $values cd $frequency]
-        set out($frequency) [add [ratio $values y22 $frequency] [scale -$gmcas $cd] \
-            [scale $gcas [ratio $values xd $frequency]] [complex -$gdscas 0] \
-            [scale -1 [reactive $w($frequency) $cgdcas [rf::subtract {1 0} $cd]]] \
+        set xd [ratio $values xd $frequency]
+        set ci [cascode_gate $w($frequency) $rgcas $cgscas $cgdcas [ratio $values cd $frequency] $xd {1 0}]
+        set out($frequency) [add [ratio $values y22 $frequency] [scale -$gmcas $ci] \
+            [scale $gcas $xd] [complex -$gdscas 0] \
+            [scale -1 [reactive $w($frequency) $cgdcas [rf::subtract {1 0} $ci]]] \
             [complex 0 [expr {-$w($frequency) * $cgd}]]]
     }
 
@@ -712,8 +722,9 @@ proc bench::parameters {blocks swing wires} {
     set values [log_values [file join $blocks run.log]]
     set p [dict create]
     foreach name {gain_ibias_ma gain_vgate_v gain_vinner_v gain_vdrain_v gain_vcas_v gain_ginner_ms gain_gmcas_ms gain_gcas_ms gain_gdscas_ms gain_cgscas_ff gain_cgdcas_ff
+                  gain_rgm1_ohm gain_rgcas_ohm
                   bias_iref_v bias_rgt_kohm bias_rcas_kohm servo_vtrimg_v servo_vtrimd_v
-                  comp_cc1_ff comp_rg_ohm comp_cc2_ff comp_rd_ohm comp_rs_ohm comp_cs_ff comp_cgd_ff comp_cdrain_ff comp_csense_ff} {
+                  comp_cc1_ff comp_rg_ohm comp_cc2_ff comp_rd_ohm comp_rs_ohm comp_cs_ff comp_cgd_ff comp_cdrain_ff comp_csense_ff comp_rgate_ohm} {
         dict set p $name [value $values $name]
     }
     foreach code $codes {
@@ -754,6 +765,7 @@ proc bench::gain_card {p} {
         gcas [expr {[dict get $p gain_gcas_ms] * 1e-3}] \
         ginner [expr {[dict get $p gain_ginner_ms] * 1e-3}] \
         cinner [expr {[dict get $p gain_cinner_ff] * $f}] \
+        rgcas [dict get $p gain_rgcas_ohm] \
         gmcas [expr {[dict get $p gain_gmcas_ms] * 1e-3}] \
         gdscas [expr {[dict get $p gain_gdscas_ms] * 1e-3}] \
         cgscas [expr {[dict get $p gain_cgscas_ff] * $f}] \
@@ -778,7 +790,8 @@ proc bench::model_cards {p wires vdd cards} {
         cs [expr {[dict get $p comp_cs_ff] * $f + [dict get $wires comp_source]}] \
         cgd [expr {[dict get $p comp_cgd_ff] * $f + [dict get $wires comp_gd]}] \
         cdrain [expr {[dict get $p comp_cdrain_ff] * $f + [dict get $wires comp_drain]}] \
-        cgate [dict get $wires comp_gate]]
+        cgate [dict get $wires comp_gate] \
+        rgate [dict get $p comp_rgate_ohm]]
     foreach code $codes {
         lappend comp \
             ic_$code [expr {[dict get $p comp_ic_ua_c$code] * 1e-6}] \

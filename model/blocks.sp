@@ -128,17 +128,21 @@ let gain_gcas_ms = (@n.xgate.xdut.xm2.nsg13_lv_nmos[gm] + @n.xgate.xdut.xm2.nsg1
 let gain_gdscas_ms = @n.xgate.xdut.xm2.nsg13_lv_nmos[gds]*1e3
 let gain_cgscas_ff = (@n.xgate.xdut.xm2.nsg13_lv_nmos[cgs] + @n.xgate.xdut.xm2.nsg13_lv_nmos[cgsol])*1e15
 let gain_cgdcas_ff = (@n.xgate.xdut.xm2.nsg13_lv_nmos[cgd] + @n.xgate.xdut.xm2.nsg13_lv_nmos[cgdol])*1e15
+let gain_rgm1_ohm = @n.xgate.xdut.xm1.nsg13_lv_nmos[rg]
+let gain_rgcas_ohm = @n.xgate.xdut.xm2.nsg13_lv_nmos[rg]
 let servo_vtrimg_v = v(xservo.vtrimg)
 let servo_vtrimd_v = v(xservo.vtrimd)
 print servo_vtrimg_v servo_vtrimd_v
 print gain_ibias_ma gain_vgate_v gain_vinner_v gain_vdrain_v gain_vcas_v bias_iref_v bias_rgt_kohm bias_rcas_kohm
 print gain_ginner_ms gain_gmcas_ms gain_gcas_ms gain_gdscas_ms gain_cgscas_ff gain_cgdcas_ff
+print gain_rgm1_ohm gain_rgcas_ohm
 
 * Mc and its DC path at every code; Rs and Cgd from code 10
 let comp_rs_ohm = (v(xc10.xdut.source) - v(xc10.xdut.tail))/i(v.xc10.vvdd)
 let comp_cgd_ff = (@n.xc10.xdut.xmc.nsg13_lv_nmos[cgd] + @n.xc10.xdut.xmc.nsg13_lv_nmos[cgdol])*1e15
 let comp_cdrain_ff = @n.xc10.xdut.xmc.nsg13_lv_nmos[cjd]*1e15
-print comp_rs_ohm comp_cgd_ff comp_cdrain_ff
+let comp_rgate_ohm = @n.xc10.xdut.xmc.nsg13_lv_nmos[rg]
+print comp_rs_ohm comp_cgd_ff comp_cdrain_ff comp_rgate_ohm
 foreach code 00 01 10 11
   let comp_ic_ua_c{$code} = i(v.xc{$code}.vvdd)*1e6
   let comp_gm_ms_c{$code} = @n.xc{$code}.xdut.xmc.nsg13_lv_nmos[gm]*1e3
@@ -189,10 +193,14 @@ let comp_rd_ohm = real((vdrain[0] - v(xc10.vdd_pin)[0])/(-i(v.xc10.vvdd)[0]))
 let comp_cc2_ff = imag(-i(v.xc10.vinj)[9]/(0 - vdrain[9]))/omega[9]*1e15
 print comp_cc1_ff comp_rg_ohm comp_rd_ohm comp_cc2_ff
 
-* source node from how it follows the gate at 10 GHz
+* source node from how it follows Mc's own gate at 10 GHz, which sits
+* behind the gate resistance that Cgs and Cgd draw their current through
 let gm10 = op1.comp_gm_ms_c10*1e-3
 let cgs10 = op1.comp_cgs_ff_c10*1e-15
-let drive = (vgate*(gm10 + j(omega)*cgs10) + op1.comp_gds_ms_c10*1e-3*vdrain)/vsource
+let cgd10 = op1.comp_cgd_ff*1e-15
+let rgate = op1.comp_rgate_ohm
+let vchannel = (vgate/rgate + j(omega)*(cgs10*vsource + cgd10*vdrain))/(1/rgate + j(omega)*(cgs10 + cgd10))
+let drive = (vchannel*(gm10 + j(omega)*cgs10) + op1.comp_gds_ms_c10*1e-3*vdrain)/vsource
 let comp_cs_ff = imag(drive[9])/omega[9]*1e15 - op1.comp_cgs_ff_c10
 print comp_cs_ff
 

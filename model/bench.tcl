@@ -863,12 +863,14 @@ proc bench::tap_admittances {folder code} {
 }
 
 # One step of the fit at the taps, at code 00 where the cells are off and
-# their loading stays. Each gain stage's drain and gate capacitances move by
-# the difference in Im(y22) and Im(y11) at 10 GHz between the extracted core
-# and the model, which holds what the drawn devices add beyond the wiring
-# capacitors. Conductances, gm and the inner pole stay as the block run has
-# them. The result is the largest difference before the step, in fF.
-proc bench::fit_step {cards transistor model} {
+# their loading stays. Each gain stage's drain capacitance and each gate
+# tap's wiring capacitance move by the difference in Im(y22) and Im(y11) at
+# 10 GHz between the extracted core and the model, which holds what the
+# drawn devices add beyond the wiring capacitors. Cgs stays as the block run
+# has it, because it sits behind the gate's series loss, which would move
+# with it. Conductances, gm and the inner pole stay as well. The result is
+# the largest difference before the step, in fF.
+proc bench::fit_step {cards wires transistor model} {
     set w10 [expr {2 * acos(-1) * 10e9}]
     set t [tap_admittances $transistor 00]
     set m [tap_admittances $model 00]
@@ -877,19 +879,16 @@ proc bench::fit_step {cards transistor model} {
         set drain [expr {([lindex [lindex [dict get $t "d$tap d$tap"] 9] 1] - [lindex [lindex [dict get $m "d$tap d$tap"] 9] 1]) / $w10}]
         set gate [expr {([lindex [lindex [dict get $t "g$tap g$tap"] 9] 1] - [lindex [lindex [dict get $m "g$tap g$tap"] 9] 1]) / $w10}]
         dict set cards $tap cdrain [expr {max([dict get $cards $tap cdrain] + $drain, 0.0)}]
-        dict set cards $tap cgs [expr {max([dict get $cards $tap cgs] + $gate, 0.0)}]
+        dict set wires g$tap [expr {max([dict get $wires g$tap] + $gate, 0.0)}]
         set residual [expr {max($residual, abs($drain), abs($gate))}]
     }
-    return [list $cards [expr {$residual * 1e15}]]
+    return [list $cards $wires [expr {$residual * 1e15}]]
 }
 
-proc bench::print_cards {cards} {
-    set units {cdrain {ff 1e15} cgs {ff 1e15}}
+proc bench::print_cards {cards wires} {
     foreach tap {1 2 3 4 5} {
-        foreach {name unit} $units {
-            lassign $unit suffix scale
-            figure tap${tap}_${name}_$suffix [expr {[dict get $cards $tap $name] * $scale}] %.5g
-        }
+        figure tap${tap}_cdrain_ff [expr {[dict get $cards $tap cdrain] * 1e15}] %.5g
+        figure tap${tap}_wire_g_ff [expr {[dict get $wires g$tap] * 1e15}] %.5g
     }
 }
 
@@ -967,12 +966,13 @@ proc bench::derive {blocks swing netlist} {
 
 proc bench::fit {transistor model step} {
     variable state
-    lassign [fit_step [dict get $state cards] $transistor $model] cards residual
+    lassign [fit_step [dict get $state cards] [dict get $state wires] $transistor $model] cards wires residual
     dict set state cards $cards
+    dict set state wires $wires
     figure fit_step${step}_ff $residual %.3f
     set dir [setting SIGNOFF_DIR]
     write_text [file join $dir model_params.spice] \
-        [model_cards [dict get $state p] [dict get $state wires] [setting SIGNOFF_VDD] $cards]
+        [model_cards [dict get $state p] $wires [setting SIGNOFF_VDD] $cards]
 }
 
 proc bench::main {} {
@@ -1028,7 +1028,7 @@ proc bench::main {} {
         [dict create name model_p1db deck p1db.sp after $previous folder [folder model_p1db $model_circuit p1db.sp $p1db]]
     run_all $jobs
 
-    print_cards [dict get $state cards]
+    print_cards [dict get $state cards] [dict get $state wires]
     leaf_figures [file join $dir leaf_sparam] [file join $dir transistor_sparam]
     sparam_figures [file join $dir model_sparam] [file join $dir transistor_sparam]
     ip3::report [file join $dir model_twotone ip3.dat]

@@ -21,11 +21,16 @@ Xbias IREF EN0 EN1 EN2 OFF VGT VCAS VBC VBN VDD VSS bias_gen
 * termination servo, each replica's gate on its own trim line
 Xservo IREF VGT VTRIMG VTRIMD VTRIMG VTRIMD VDD VSS term_servo
 
-* tap padding to 120 fF at 10 GHz
-* Gate taps hold M1 (92 fF), the INJ load of a compensation cell (12 fF at
-* 10 GHz, 37 fF at 1 GHz) and wiring. Tap 1 has no compensation cell, so its
-* pad stands in for that load. Drain taps need no pad: M2 at 168 um gives
-* 105 fF, and with the SENSE load (10 fF) and wiring they reach 120 fF.
+* tap padding
+* Gate taps hold M1, the INJ load of a compensation cell (12 fF at 10 GHz,
+* 37 fF at 1 GHz) and wiring. Tap 1 has no compensation cell, so XpadG1
+* stands in for that load. M1 drawn as seven devices of four fingers has
+* 23 fF less gate than as single fingers, and the 3.6 um pads XtapG1 to
+* XtapG5 (about 20 fF) put most of it back: the bandwidth gain over code 00
+* at tt rose from 17.6 to 19.3 % (sparam bench, joined extraction, lines
+* of 300 and 330 pH). Pads of 4.2 um cost 0.3 GHz at slow_hot for 0.7 point
+* more. Drain taps need no pad, because M2's drain (112 fF) with the SENSE
+* load and wiring fills them.
 XpadG1 G1 VSS cap_cmim w=3.0e-6 l=3.0e-6 m=1
 XtapG1 G1 VSS cap_cmim w=3.6e-6 l=3.6e-6 m=1
 XtapG2 G2 VSS cap_cmim w=3.6e-6 l=3.6e-6 m=1

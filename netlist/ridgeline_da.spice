@@ -15,7 +15,10 @@ XCin1 IN GIN VSS cap_rfcmim w=70e-6 l=70e-6 wfeed=5e-6
 XCin2 IN GIN VSS cap_rfcmim w=70e-6 l=70e-6 wfeed=5e-6
 XCin3 IN GIN VSS cap_rfcmim w=70e-6 l=70e-6 wfeed=5e-6
 
-* gate line, 300 pH a section for 120 fF taps
+* gate line, 320 pH sections
+* With M1 and M2 as seven devices each, 320 and 345 pH gave 0.66 GHz more
+* at slow_hot than 300 and 330 pH, for 0.08 of K at fast_cold (sparam
+* bench, joined extraction).
 XendGin G1 GIN VSS mderived_end lline=320p
 XLg12 G1 G2 coil l=320p
 XLg23 G2 G3 coil l=320p
@@ -36,7 +39,7 @@ XCvgt6 VGT VSS cap_cmim w=70e-6 l=70e-6 m=1
 XCvgt7 VGT VSS cap_cmim w=70e-6 l=70e-6 m=1
 XCvgt8 VGT VSS cap_cmim w=70e-6 l=70e-6 m=1
 
-* drain line
+* drain line, 345 pH sections
 XendDin D1 DT VSS held_end lline=345p kser=0.9
 XLd12 D1 D2 coil l=345p
 XLd23 D2 D3 coil l=345p

@@ -24,12 +24,13 @@ T {38 fF. The corner 1/(2 pi Rd Cc2) is near 5 GHz.
 Below it nearly all of Cc2 sits on the gate tap
 (37 fF at 1 GHz), so it is kept small. Bottom
 plate (c1) on INJ, away from the drain.} 880 -480 0 0 0.2 0.2 {}
-T {10 um in 1 um fingers, 59 uA/um and gm 3.8 mS at
-code 10 (594 uA). Narrower than the 14 um tried, because
-the smaller Cgs lets Cc1 pass more of the sense swing
-and raised the extracted bandwidth gain at slow_cold
-from 13.7 to 14.4 %. Its Vgs of 0.80 V is what Mt's
-Vds pays for.} 720 -200 0 0 0.2 0.2 {}
+T {10 um in 1 um fingers as one device, 59 uA/um and gm
+3.8 mS at code 10 (594 uA). Narrower than 14 um, because
+the smaller Cgs lets Cc1 pass more sense swing (bandwidth
+gain at slow_cold 13.7 to 14.4 %, extracted). One device,
+because its 40 ohm gate offset sits behind Cc1 and Rg, and
+two devices of five fingers moved the bandwidth 0.05 GHz
+(sparam bench at tt, fingers joined by hand). Vgs 0.80 V.} 720 -215 0 0 0.2 0.2 {}
 T {3 um square (14 fF), which puts the pole
 g'm/(2 pi (Cs + Cgs)) near 17 GHz (7 GHz at 5 um).
 The negative conductance then grows above 10 GHz,

@@ -387,7 +387,7 @@ proc bench::drawn_cell {netlist cell prefix index pins} {
 
         set count 0
         set drawn_width 0.0
-        set parts {}
+        set parts [dict create]
         foreach core_line $core {
             set found [regexp -inline -all {\S+} $core_line]
             if {[llength $found] < 6 || ![string equal -nocase [lindex $found 5] $model]} {
@@ -417,20 +417,31 @@ proc bench::drawn_cell {netlist cell prefix index pins} {
             set instance_m [dict get $instance m]
             incr count [expr {$instance_ng * $instance_m}]
             set drawn_width [expr {$drawn_width + [si [dict get $instance w]] * $instance_m}]
-            set values {}
-            foreach key {as ad ps pd} {
-                set taken [expr {$flip ? [dict get {as ad ad as ps pd pd ps} $key] : $key}]
-                lappend values [format "%s=%.6g" $key [si [dict get $instance $taken]]]
+            # devices of one size are summed, junctions as totals
+            set size [list [si [dict get $instance w]] $instance_ng]
+            if {![dict exists $parts $size]} {
+                dict set parts $size [dict create m 0 as 0.0 ad 0.0 ps 0.0 pd 0.0]
             }
-            lappend parts [format "%s %s %s %s %s w=%.6g l=%s ng=%d m=%d %s pre_layout=0 rfmode=1" \
-                $drain $gate $source $bulk $model [si [dict get $instance w]] \
-                [dict get $parameters l] $instance_ng $instance_m [join $values]]
+            dict with parts $size {
+                incr m $instance_m
+                foreach key {as ad ps pd} {
+                    set taken [expr {$flip ? [dict get {as ad ad as ps pd pd ps} $key] : $key}]
+                    set $key [expr {[set $key] + [si [dict get $instance $taken]] * $instance_m}]
+                }
+            }
         }
 
-        # one instance keeps the schematic's name, which the block runs probe
+        # one instance keeps the schematic's name, which the block runs probe;
+        # identical drawn devices whose end columns differ join it with their
+        # mean junctions
         set part 0
-        foreach text $parts {
-            lappend lines [expr {[llength $parts] == 1 ? "$name $text" : "${name}_[incr part] $text"}]
+        dict for {size sums} $parts {
+            lassign $size drawn_w drawn_ng
+            set total [dict get $sums m]
+            set values [lmap key {as ad ps pd} {format "%s=%.6g" $key [expr {[dict get $sums $key] / $total}]}]
+            set text [format "%s %s %s %s %s w=%.6g l=%s ng=%d m=%d %s pre_layout=0 rfmode=1" \
+                $drain $gate $source $bulk $model $drawn_w [dict get $parameters l] $drawn_ng $total [join $values]]
+            lappend lines [expr {[dict size $parts] == 1 ? "$name $text" : "${name}_[incr part] $text"}]
         }
         if {$count != $fingers || abs($drawn_width - $width) > 1e-9} {
             error "model bench: $name of $cell has $fingers fingers in the schematic, but cell $index of the extraction has $count of its gate, drain and source"

@@ -351,14 +351,17 @@ MF5's gate contact crowded its drain and source
   0.1 um of the gate's via pad beside it (M1.b again).
 
 The start-up bench on the extraction
-  The start-up bench reads the tails through each cell's drain
+  The start-up bench read the tails through each cell's drain
   (v(xdut.xcore.xcomp2.drain)). On the extraction signoff rewrites a probe
   only when its path starts at the drawn cell's own instance, and da_core
-  sits inside ridgeline_da, so ngspice finds no such vector. The same deck
-  with the probes renamed by hand gave 5756 ns at tt against 5754 ns on the
-  schematic. The row stays in signoff/pending with a 'tool:' reason, and an
-  own row on the bias_gen bench (startup_block), which loads the generator
-  with the amplifier's real cells, stands in.
+  sits inside ridgeline_da, so ngspice found no such vector. The bench now
+  watches only nets that every view has: VGT, VTRIMG, VTRIMD, the five drain
+  currents from the drain-line coils, the supply current, and the core's
+  current (the supply less the drain line's), which carries the tails, the
+  bias generator, the servo and IREF. At code 00 that current is 0.90 mA
+  against 2.39 mA at code 10 (schematic, tt), so the tails show in it. The
+  start-up bench at tt gave 5504.9 ns on the schematic and 5495.6 ns on
+  signoff's extraction.
 
 signoff's extraction took the gate offset once a finger
   The kit's PSP model gives a device RG = (finger terms) / (NF x MULT) +
@@ -390,6 +393,31 @@ signoff's extraction took the gate offset once a finger
   0.09 dB, because Magic puts each diffusion node's whole area on one
   finger, so the joiner sums areas by device and merges only instances
   whose areas agree.
+
+Benches
+-------
+
+A failed ac or sp reused the previous plot
+  A failed sp or ac makes no plot of its own, so the measures and wrs2p
+  that follow read the last analysis's vectors. A copy of the gain_cell
+  bench with a node that cannot be solved from its second ac on printed a
+  cout_ff of -249 fF, taken from the first (tt, schematic). Every ac and sp
+  now starts with ``setplot new``, and every post first checks the run's
+  log (``meas/runlog.tcl``). A bench with no post of its own takes that
+  check as its post.
+
+The transient fallback reported success on an unbiased amplifier
+  ngspice reports success after its transient operating point even when
+  the circuit has not settled. A copy of the sparam bench forced onto a
+  10 ns transient operating point gave S21 of -43.7 dB and K of 3.48 at
+  codes 01 to 11 (tt, signoff's extraction), and signoff only noted the
+  fallback. The log check now fails a run on "Transient op" as on any
+  failed analysis, and on a log that is cut short or holds no analysis.
+
+wrs2p stamps each file with the time
+  A byte comparison of two codes' Touchstone files misses data written
+  again at another second, so the sparam post compares the data with the
+  comment lines left out.
 
 Stage model
 -----------

@@ -829,6 +829,38 @@ Newton's first pass fails in the servo's loops
   high-gain nodes, which means a new channel structure. It has not been
   tried.
 
+Source stepping could not run on the whole amplifier
+  The fixture gave the supply and IREF as PWL sources alone, and in an
+  operating point ngspice's source stepping ramps dc values only, so the
+  supply stayed at full value. Source stepping failed at every corner on
+  both views and left NaN in every node, and the transient operating point
+  behind it then failed too. So whenever gmin stepping failed, nothing could
+  rescue the run: on the joined netlist gmin stepping failed at fast_wcs,
+  code 01 (where the transient operating point ended 0.1 mV off in VGT) and
+  in 4 of the 80 operating points of the 20 tt mismatch samples (where it
+  failed). Each PWL source now carries its time-zero value as its dc value,
+  so transients are unchanged, and the configurations set gminsteps=0, so a
+  failed Newton pass goes straight to source stepping. In hand runs of the
+  op deck on the joined netlist, 255 of 256 operating points (four codes at
+  the four corners, the 16 range points, the four crossings and the 20
+  samples at tt and at slow_hot) converged by source stepping in 181 to 331
+  iterations and one by Newton alone, against 411 to 3,076 with gmin
+  stepping. The state was the same to 0.1 mV on VTRIMG and VTRIMD, VTRIMG
+  stayed from 0.19 to 0.47 V and VTRIMD from 0.14 to 0.87 V, and VGT moved
+  by 0.01 mV or less when the servo was taken out with the trim lines held.
+  The sparam bench at fast_cold fell from 292 to 71 s
+  (``signoff sim signoff/ridgeline.toml sparam --corner fast_cold``).
+
+  Newton's first pass still fails. Nodesets on VTRIMG, VTRIMD and VGT at
+  their settled values changed nothing (ngspice applies them only in the
+  first iterations). Fixed clamp windows of 0.15 V on GX, DX and FX
+  converged at tt in 98 iterations but landed on a wrong state at slow_hot
+  (VTRIMG 14 mV), and windows of 0.1, 0.25 and 0.35 V failed. Clamps that
+  track each mirror diode failed at three corners and found a wrong state at
+  the fourth. Resistor loads in place of the three PMOS mirrors failed at
+  every corner, and Newton fails even with all three loops opened, so the
+  open-loop OTAs whose outputs rail are the cause, not the loops.
+
 The RF model made every run several times longer
   The NQS devices took one S-parameter code from 1.5 s to 19 s and a
   nanosecond of transient from 22 s to 90 s at tt (rusage of hand runs). Each

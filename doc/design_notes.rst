@@ -351,14 +351,17 @@ MF5's gate contact crowded its drain and source
   0.1 um of the gate's via pad beside it (M1.b again).
 
 The start-up bench on the extraction
-  The start-up bench reads the tails through each cell's drain
+  The start-up bench read the tails through each cell's drain
   (v(xdut.xcore.xcomp2.drain)). On the extraction signoff rewrites a probe
   only when its path starts at the drawn cell's own instance, and da_core
-  sits inside ridgeline_da, so ngspice finds no such vector. The same deck
-  with the probes renamed by hand gave 5756 ns at tt against 5754 ns on the
-  schematic. The row stays in signoff/pending with a 'tool:' reason, and an
-  own row on the bias_gen bench (startup_block), which loads the generator
-  with the amplifier's real cells, stands in.
+  sits inside ridgeline_da, so ngspice found no such vector. The bench now
+  watches only nets that every view has: VGT, VTRIMG, VTRIMD, the five drain
+  currents from the drain-line coils, the supply current, and the core's
+  current (the supply less the drain line's), which carries the tails, the
+  bias generator, the servo and IREF. At code 00 that current is 0.90 mA
+  against 2.39 mA at code 10 (schematic, tt), so the tails show in it. The
+  start-up bench at tt gave 5504.9 ns on the schematic and 5495.6 ns on
+  signoff's extraction.
 
 signoff's extraction took the gate offset once a finger
   The kit's PSP model gives a device RG = (finger terms) / (NF x MULT) +
@@ -390,6 +393,31 @@ signoff's extraction took the gate offset once a finger
   0.09 dB, because Magic puts each diffusion node's whole area on one
   finger, so the joiner sums areas by device and merges only instances
   whose areas agree.
+
+Benches
+-------
+
+A failed ac or sp reused the previous plot
+  A failed sp or ac makes no plot of its own, so the measures and wrs2p
+  that follow read the last analysis's vectors. A copy of the gain_cell
+  bench with a node that cannot be solved from its second ac on printed a
+  cout_ff of -249 fF, taken from the first (tt, schematic). Every ac and sp
+  now starts with ``setplot new``, and every post first checks the run's
+  log (``meas/runlog.tcl``). A bench with no post of its own takes that
+  check as its post.
+
+The transient fallback reported success on an unbiased amplifier
+  ngspice reports success after its transient operating point even when
+  the circuit has not settled. A copy of the sparam bench forced onto a
+  10 ns transient operating point gave S21 of -43.7 dB and K of 3.48 at
+  codes 01 to 11 (tt, signoff's extraction), and signoff only noted the
+  fallback. The log check now fails a run on "Transient op" as on any
+  failed analysis, and on a log that is cut short or holds no analysis.
+
+wrs2p stamps each file with the time
+  A byte comparison of two codes' Touchstone files misses data written
+  again at another second, so the sparam post compares the data with the
+  comment lines left out.
 
 Stage model
 -----------
@@ -800,6 +828,38 @@ Newton's first pass fails in the servo's loops
   needs loops that keep some gain when a stage saturates, or fewer
   high-gain nodes, which means a new channel structure. It has not been
   tried.
+
+Source stepping could not run on the whole amplifier
+  The fixture gave the supply and IREF as PWL sources alone, and in an
+  operating point ngspice's source stepping ramps dc values only, so the
+  supply stayed at full value. Source stepping failed at every corner on
+  both views and left NaN in every node, and the transient operating point
+  behind it then failed too. So whenever gmin stepping failed, nothing could
+  rescue the run: on the joined netlist gmin stepping failed at fast_wcs,
+  code 01 (where the transient operating point ended 0.1 mV off in VGT) and
+  in 4 of the 80 operating points of the 20 tt mismatch samples (where it
+  failed). Each PWL source now carries its time-zero value as its dc value,
+  so transients are unchanged, and the configurations set gminsteps=0, so a
+  failed Newton pass goes straight to source stepping. In hand runs of the
+  op deck on the joined netlist, 255 of 256 operating points (four codes at
+  the four corners, the 16 range points, the four crossings and the 20
+  samples at tt and at slow_hot) converged by source stepping in 181 to 331
+  iterations and one by Newton alone, against 411 to 3,076 with gmin
+  stepping. The state was the same to 0.1 mV on VTRIMG and VTRIMD, VTRIMG
+  stayed from 0.19 to 0.47 V and VTRIMD from 0.14 to 0.87 V, and VGT moved
+  by 0.01 mV or less when the servo was taken out with the trim lines held.
+  The sparam bench at fast_cold fell from 292 to 71 s
+  (``signoff sim signoff/ridgeline.toml sparam --corner fast_cold``).
+
+  Newton's first pass still fails. Nodesets on VTRIMG, VTRIMD and VGT at
+  their settled values changed nothing (ngspice applies them only in the
+  first iterations). Fixed clamp windows of 0.15 V on GX, DX and FX
+  converged at tt in 98 iterations but landed on a wrong state at slow_hot
+  (VTRIMG 14 mV), and windows of 0.1, 0.25 and 0.35 V failed. Clamps that
+  track each mirror diode failed at three corners and found a wrong state at
+  the fourth. Resistor loads in place of the three PMOS mirrors failed at
+  every corner, and Newton fails even with all three loops opened, so the
+  open-loop OTAs whose outputs rail are the cause, not the loops.
 
 The RF model made every run several times longer
   The NQS devices took one S-parameter code from 1.5 s to 19 s and a

@@ -602,6 +602,35 @@ proc bench::loss_branch {omega closs rloss} {
     return [divide [complex 0 [expr {$omega * $closs}]] [complex 1 [expr {$omega * $closs * $rloss}]]]
 }
 
+# x of a x = b for a square complex matrix, by elimination with pivoting
+proc bench::solve {matrix vector} {
+    set size [llength $vector]
+    for {set row 0} {$row < $size} {incr row} {
+        lappend matrix_rows [concat [lindex $matrix $row] [list [lindex $vector $row]]]
+    }
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            if {[rf::magnitude [lindex $matrix_rows $row $column]] > [rf::magnitude [lindex $matrix_rows $pivot $column]]} {
+                set pivot $row
+            }
+        }
+        set swap [lindex $matrix_rows $pivot]
+        lset matrix_rows $pivot [lindex $matrix_rows $column]
+        lset matrix_rows $column $swap
+        for {set row 0} {$row < $size} {incr row} {
+            if {$row == $column} {
+                continue
+            }
+            set factor [divide [lindex $matrix_rows $row $column] [lindex $matrix_rows $column $column]]
+            for {set k $column} {$k <= $size} {incr k} {
+                lset matrix_rows $row $k [rf::subtract [lindex $matrix_rows $row $k] [rf::multiply $factor [lindex $matrix_rows $column $k]]]
+            }
+        }
+    }
+    return [lmap row $matrix_rows index [lsearch -all $matrix_rows *] {divide [lindex $row $size] [lindex $row $index]}]
+}
+
 # M2's own gate behind its gate resistance, from the voltages of VCAS, the
 # inner node and the drain: (c/r + j w (cgs x + cgd d)) / (1/r + j w (cgs + cgd))
 proc bench::cascode_gate {omega rgcas cgscas cgdcas vcas inner drain} {
@@ -616,8 +645,8 @@ proc bench::cascode_gate {omega rgcas cgscas cgdcas vcas inner drain} {
 # equations, in which M2 is driven from its own gate ci and not from VCAS:
 # y12 gives the small Cgd, y11 less Cgd the series Cgs and its loss, the
 # inner-node run Cinner, the VCAS run the decoupling, the inner node in the
-# gate run gm, and what remains of y22 at 1, 10 and 20 GHz the drain's
-# conductance, capacitance and loss branch.
+# gate run gm, and what y22 holds beyond the stage's own cascode at 1, 10
+# and 20 GHz the drain's conductance, capacitance and loss branch.
 proc bench::gain_parameters {values} {
     set pi [expr {acos(-1)}]
     foreach frequency {1g 10g 20g} hertz {1e9 10e9 20e9} {
@@ -664,43 +693,45 @@ proc bench::gain_parameters {values} {
     set drive [divide {1 0} [complex 1 [expr {$w(1g) * $rgate * $cgs}]]]
     set gm [expr {[rf::magnitude $current] / [rf::magnitude $drive]}]
 
-    # drain: Yout = y22 - gmcas ci + gcas xd - gdscas - j w cgdcas (1 - ci) - j w cgd
+    # drain: what y22 holds beyond the cascode as the stage's own equations
+    # give it, with the drain driven, the gate where the run puts it (gd) and
+    # VCAS loaded by the other cells' decoupling (ycas), solved for the inner
+    # node x, M2's gate ci and VCAS c:
+    #   (ginner + gcas + j w (cinner + cgscas)) x - (gmcas + j w cgscas) ci = gdscas - gm gd / (1 + j w rgate cgs)
+    #   -j w cgscas x + (1/rgcas + j w (cgscas + cgdcas)) ci - c/rgcas = j w cgdcas
+    #   -ci/rgcas + (1/rgcas + 1/rcas + j w ccas + ycas) c = 0
+    #   Ycascode = gmcas ci - gcas x + gdscas + j w cgdcas (1 - ci) + j w cgd (1 - gd)
+    set r [expr {1.0 / $rgcas}]
     foreach frequency {1g 10g 20g} {
-        set xd [ratio $values xd $frequency]
-        set ci [cascode_gate $w($frequency) $rgcas $cgscas $cgdcas [ratio $values cd $frequency] $xd {1 0}]
-        set out($frequency) [add [ratio $values y22 $frequency] [scale -$gmcas $ci] \
-            [scale $gcas $xd] [complex -$gdscas 0] \
-            [scale -1 [reactive $w($frequency) $cgdcas [rf::subtract {1 0} $ci]]] \
-            [complex 0 [expr {-$w($frequency) * $cgd}]]]
+        set omega $w($frequency)
+        set gd [ratio $values gd $frequency]
+        set inner_drive [rf::multiply [complex $gm 0] [divide $gd [complex 1 [expr {$omega * $rgate * $cgs}]]]]
+        set matrix [list \
+            [list [complex [expr {$ginner + $gcas}] [expr {$omega * ($cinner + $cgscas)}]] [complex -$gmcas [expr {-$omega * $cgscas}]] {0.0 0.0}] \
+            [list [complex 0 [expr {-$omega * $cgscas}]] [complex $r [expr {$omega * ($cgscas + $cgdcas)}]] [complex -$r 0]] \
+            [list {0.0 0.0} [complex -$r 0] [add [complex [expr {$r + 1.0 / $rcas}] [expr {$omega * $ccas}]] [ratio $values ycas $frequency]]]]
+        set vector [list [rf::subtract [complex $gdscas 0] $inner_drive] [complex 0 [expr {$omega * $cgdcas}]] {0.0 0.0}]
+        lassign [solve $matrix $vector] x ci
+        set cascode [add [scale $gmcas $ci] [scale -$gcas $x] [complex $gdscas 0] \
+            [reactive $omega $cgdcas [rf::subtract {1 0} $ci]] [reactive $omega $cgd [rf::subtract {1 0} $gd]]]
+        set out($frequency) [rf::subtract [ratio $values y22 $frequency] $cascode]
     }
 
-    # The loss branch's time constant sets how the rise from 10 to 20 GHz
-    # falls short of the square law, and Closs then sets its size. A drain
-    # whose loss does not rise gets no branch.
-    set rise10 [expr {[lindex $out(10g) 0] - [lindex $out(1g) 0]}]
-    set rise20 [expr {[lindex $out(20g) 0] - [lindex $out(1g) 0]}]
+    # What remains is M2's drain junction behind its series resistance with
+    # a little conductance: the remainder at 10 GHz, less the conductance at
+    # 1 GHz, is taken as one series Closs-Rloss branch, and what the branch
+    # leaves of the capacitance at 1 GHz is Cdrain. The branch's conductance
+    # at 20 GHz against the remainder's is left as a check.
+    set gds [expr {max([lindex $out(1g) 0], 0.0)}]
     set closs 0.0
     set rloss 1.0
-    if {$rise10 > 0 && $rise20 > $rise10 && $rise20 < 4 * $rise10} {
-        set ratio [expr {$rise20 / $rise10}]
-        set low 0.0
-        set high 10.0
-        for {set i 0} {$i < 60} {incr i} {
-            # x is the branch's omega tau at 10 GHz
-            set x [expr {($low + $high) / 2}]
-            if {4.0 * (1 + $x * $x) / (1 + 4 * $x * $x) > $ratio} {
-                set low $x
-            } else {
-                set high $x
-            }
-        }
-        set closs [expr {$rise10 * (1 + $x * $x) / ($w(10g) * $x)}]
-        set rloss [expr {$x / ($w(10g) * $closs)}]
+    lassign [divide {1.0 0.0} [rf::subtract $out(10g) [complex $gds 0]]] resistance reactance
+    if {$resistance > 0 && $reactance < 0} {
+        set closs [expr {-1.0 / ($w(10g) * $reactance)}]
+        set rloss $resistance
     }
-    # The cascode's own output conductance comes through the inner node, so
-    # what remains here is close to zero and is kept from going negative.
-    set gds [expr {max([lindex $out(1g) 0] - [loss $w(1g) $closs $rloss], 0.0)}]
-    set cdrain [expr {max(([lindex $out(10g) 1] - [lindex [loss_branch $w(10g) $closs $rloss] 1]) / $w(10g), 0.0)}]
+    set cdrain [expr {max(([lindex $out(1g) 1] - [lindex [loss_branch $w(1g) $closs $rloss] 1]) / $w(1g), 0.0)}]
+    set drain_check [expr {[lindex $out(20g) 0] - $gds - [loss $w(20g) $closs $rloss]}]
 
     set p [dict create]
     dict set p gain_cgd_ff [expr {$cgd * 1e15}]
@@ -714,6 +745,7 @@ proc bench::gain_parameters {values} {
     dict set p gain_cdrain_ff [expr {$cdrain * 1e15}]
     dict set p gain_closs_ff [expr {$closs * 1e15}]
     dict set p gain_rloss_ohm $rloss
+    dict set p gain_drain_check_ms [expr {$drain_check * 1e3}]
     return $p
 }
 

@@ -29,7 +29,9 @@ Vdrain d VSS dc {vdd-0.07} ac 0
 Xdut g d vcas VSS gain_cell_drawn
 .ends
 
-* gain cell with its drain driven and its gate held by 25 ohm
+* gain cell with its drain driven and its gate held by 25 ohm. VCAS also
+* carries the other four cells' decoupling through a meter, as in the
+* amplifier, because the drain's loss depends on how hard VCAS is held.
 .subckt gain_drain VDD VSS
 Xbias vgt vcas vbc vbn VDD VSS trim_bias t1=1 t0=0
 Rgate gac VSS 25
@@ -37,6 +39,8 @@ Cgate gac g 100n
 Lgate vgt g 10u
 Vdrain d VSS dc {vdd-0.07} ac 1
 Xdut g d vcas VSS gain_cell_drawn
+Vcas vcas cas_load 0
+XCcas cas_load VSS cap_cmim w=22e-6 l=22e-6 m=4
 .ends
 
 * gain cell with a test current into VCAS, its cascode's gate
@@ -164,14 +168,16 @@ let y21 = -i(v.xgate.vdrain)/v(xgate.g)
 let xg = v(xgate.xdut.s2)/v(xgate.g)
 let cg = v(xgate.vcas)/v(xgate.g)
 let y12 = -v(xdrain.gac)/(25*v(xdrain.d))
+let gd = v(xdrain.g)/v(xdrain.d)
 let y22 = -i(v.xdrain.vdrain)/v(xdrain.d)
 let xd = v(xdrain.xdut.s2)/v(xdrain.d)
 let cd = v(xdrain.vcas)/v(xdrain.d)
+let ycas = i(v.xdrain.vcas)/v(xdrain.vcas)
 let yx = 1/v(xinner.xdut.s2)
 let cx = v(xinner.vcas)/v(xinner.xdut.s2)
 let yc = 1/v(xcas.vcas)
 let xc = v(xcas.xdut.s2)/v(xcas.vcas)
-foreach name y11 y21 xg cg y12 y22 xd cd yx cx yc xc
+foreach name y11 y21 xg cg y12 gd y22 xd cd ycas yx cx yc xc
   let gain_{$name}_re_1g = real({$name}[0])
   let gain_{$name}_im_1g = imag({$name}[0])
   let gain_{$name}_re_10g = real({$name}[9])

@@ -13,19 +13,21 @@ as much as S2. With RCAS in bias_gen and
 the five cells, the corner 1/(2 pi RCAS 5 C1)
 is near 20 MHz.} 40 -320 0 0 0.2 0.2 {}
 T {168 um as seven devices of four 6 um fingers, each
-over one M1 device. The RF model adds 40 ohm of gate
-offset once a device, and as one device of 28 fingers
-that sat in series with C1 and cost 2.4 GHz at tt and
-0.25 of K at fast_cold (sparam bench, joined extraction).
-Its drain brings the cell to 112 fF, which fills the
-drain tap without padding. Inner pole 48 GHz.} 530 -330 0 0 0.2 0.2 {}
-T {56 um as seven devices of four 2 um fingers, so that
-RG is 7.7 ohm against 42 ohm as one device (ss, 85 C).
-Four fingers, not two, because under three fingers the
-RF model lengthens the charge length by 40 nm. gm 29.1
-mS at 1 GHz and 25.3 mS at 20 GHz, gate 103 fF at
-10 GHz with its Miller share. MR1 in bias_gen copies
-two 2 um fingers.} 530 -150 0 0 0.2 0.2 {}
+over one M1 device. As one device of 28 fingers its 40
+ohm gate offset sat between the gate and C1 and cost
+2.4 GHz at tt and 0.25 of K at fast_cold (sparam bench,
+fingers joined by hand). Its drain brings the cell to
+112 fF, which fills the drain tap without padding.
+Inner pole 48 GHz.} 530 -330 0 0 0.2 0.2 {}
+T {56 um as seven devices of four 2 um fingers. The RF
+model adds its 40 ohm gate offset once a device (RGO/m),
+so 5.7 ohm here against 40 ohm as one device. Four, not
+two fingers, because under three the model lengthens the
+charge length by 40 nm: fourteen devices of two gave
+16.62 GHz at slow_hot against 17.80, and four of seven
+17.00 (sparam bench, fingers joined by hand). gm 29.1 mS
+at 1 GHz and 25.3 mS at 20 GHz, gate 103 fF at 10 GHz.
+MR1 in bias_gen copies two 2 um fingers.} 530 -170 0 0 0.2 0.2 {}
 N 400 -340 400 -230 {lab=D}
 N 400 -340 680 -340 {lab=D}
 N 400 -170 400 -150 {lab=S2}

@@ -616,7 +616,7 @@ foreach x [list [expr {$c1_left + 2.0}] [expr {$c1_left + $cw - 1.0}]] {stack $x
 lassign $size(pad.G) pw pl
 set padx [expr {$lane_g + 1.0 + 1.64 + 0.2 + $pw / 2.0}]
 set pady [expr {$vcas_y + 1.5 + $pl / 2.0 + 0.6}]
-cap pad.G XpadG $padx $pady
+cap pad.G XtapG $padx $pady
 wire 6 1.64 $lane_g $pady $padx $pady
 stack $lane_g $pady 6 7
 set x [expr {$padx + $pw / 2.0 + 0.1}]

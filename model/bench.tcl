@@ -605,6 +605,7 @@ proc bench::loss_branch {omega closs rloss} {
 # x of a x = b for a square complex matrix, by elimination with pivoting
 proc bench::solve {matrix vector} {
     set size [llength $vector]
+    set matrix_rows {}
     for {set row 0} {$row < $size} {incr row} {
         lappend matrix_rows [concat [lindex $matrix $row] [list [lindex $vector $row]]]
     }
@@ -628,7 +629,11 @@ proc bench::solve {matrix vector} {
             }
         }
     }
-    return [lmap row $matrix_rows index [lsearch -all $matrix_rows *] {divide [lindex $row $size] [lindex $row $index]}]
+    set result {}
+    for {set row 0} {$row < $size} {incr row} {
+        lappend result [divide [lindex $matrix_rows $row $size] [lindex $matrix_rows $row $row]]
+    }
+    return $result
 }
 
 # M2's own gate behind its gate resistance, from the voltages of VCAS, the

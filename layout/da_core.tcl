@@ -674,7 +674,7 @@ foreach {key ch half n} {Cc2 1 lower drain Cc1 1 lower gate Cs 0 upper source} {
     set cap_y($key) $ty
 }
 set plate [expr {$cw / 2.0 + 0.6}]
-wire 5 2.0 $lane_g $capy [expr {$cap_x(Cc2) - $plate}] $capy
+wire 5 2.0 $lane_g $capy [expr {$cap_x(Cc2) - [lindex $size(comp.Cc2) 0] / 2.0 - 0.6}] $capy
 stack $lane_g $capy 5 7
 wire 5 2.0 [expr {$cap_x(Cc1) + $plate}] $capy $lane_d $capy
 stack $lane_d $capy 5 7

@@ -3,6 +3,12 @@ ridgeline-amp start-up from a supply ramp, IREF arriving 1 us after the supply
 .include fixture.inc
 .param ramp0=0 iref_delay=1.1u
 
+* Before IREF arrives the core has floating nodes of a few fF, and at
+* fast_cold the default charge tolerance held the run at sub-ps steps from
+* 100 to 180 ns (112,000 points, 16 minutes). At 1e-13 C it takes 2,368
+* points and 13 s, with the same settling to 0.1 ns.
+.options chgtol=1e-13
+
 Rsource in 0 50
 Cblock out load 10n
 Rload load 0 50

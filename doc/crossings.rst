@@ -1,7 +1,7 @@
 Crossings
 =========
 
-CI runs every row at the four corners of the locked limits. The specification's ranges also allow corners that those four do not cross, so each block's shortest bench and the whole amplifier's S-parameter and kick benches are run once at each of them, outside CI, by ``make crossings``. This page is written by that run (scripts/crossings.tcl) from the circuit at revision ``c3a307f``. The corners are defined in ``signoff/crossings/ridgeline.toml``, which is not among CI's configurations.
+CI runs every row at the four corners of the locked limits. The specification's ranges also allow corners that those four do not cross, so each block's shortest bench and the whole amplifier's S-parameter and kick benches are run once at each of them, outside CI, by ``make crossings``. This page is written by that run (scripts/crossings.tcl) from the circuit at revision ``12210c0-dirty``. The corners are defined in ``signoff/crossings/ridgeline.toml``, which is not among CI's configurations.
 
 Each table gives the figures that the bench prints, and a range a..b is the spread over the trim codes. A row that signoff judges at a crossing is listed where it is missed. Rows that the limits set at fewer corners (bw_boost, power, the compensation cell's rows, the stretch rows) are judged here too, as information. A run that gives no figures is written below its table and fails the target, and a missed row does not.
 
@@ -40,50 +40,50 @@ Each crossing ran ``signoff sim signoff/crossings/ridgeline.toml gain_cell --cor
      - 6.1222
      - 5.6678
    * - ``vds1_v``
-     - 0.56637
+     - 0.56636
      - 0.47786
      - 0.56316
      - 0.4759
    * - ``vds2_v``
-     - 0.68363
+     - 0.68364
      - 0.53214
      - 0.56684
      - 0.6541
    * - ``gm_1g_ms``
-     - 29.823
-     - 26.816
-     - 30.818
-     - 26.87
+     - 29.866
+     - 26.852
+     - 30.855
+     - 26.911
    * - ``gm_20g_ms``
-     - 21.567
-     - 18.916
-     - 21.988
-     - 19.28
+     - 26.063
+     - 23.403
+     - 27.211
+     - 23.227
    * - ``gm_ratio_20g``
-     - 0.72319
-     - 0.7054
-     - 0.71348
-     - 0.71753
+     - 0.87267
+     - 0.87156
+     - 0.8819
+     - 0.86307
    * - ``cin_ff``
-     - 94.993
-     - 97.157
-     - 98.478
-     - 93.955
+     - 101.41
+     - 104.25
+     - 105.53
+     - 100.39
    * - ``cout_ff``
-     - 105.23
-     - 112.89
-     - 113.72
-     - 104.39
+     - 109.72
+     - 113.78
+     - 113.05
+     - 110.27
    * - ``rout_ohm``
-     - 4039.3
-     - 2331.7
-     - 3137.7
-     - 3145.8
+     - 4343.5
+     - 2424.6
+     - 3282.3
+     - 3349.1
    * - ``inner_pole_ghz``
-     - 235.44
-     - 158.09
-     - 219.82
-     - 170.4
+     - 49.673
+     - 47.25
+     - 50.373
+     - 46.985
    * - Rows missed
      - none
      - none
@@ -104,7 +104,7 @@ Each crossing ran ``signoff sim signoff/crossings/ridgeline.toml comp_cell --cor
      - fast_wcs
      - slow_bcs
    * - ``ic_ua_c00``
-     - 9.5731e-5
+     - 9.5728e-5
      - 0.39247
      - 0.04338
      - 0.0016205
@@ -114,12 +114,12 @@ Each crossing ran ``signoff sim signoff/crossings/ridgeline.toml comp_cell --cor
      - 0.14222
      - 0.1868
    * - ``gm_re_2g_ms_c00``
-     - 0.012305
-     - 0.011003
+     - 0.012304
+     - 0.011002
      - 0.016714
-     - 0.0074273
+     - 0.0074272
    * - ``csense_ff``
-     - 9.4522
+     - 9.4525
      - 10.178
      - 9.8972
      - 9.9267
@@ -129,7 +129,7 @@ Each crossing ran ``signoff sim signoff/crossings/ridgeline.toml comp_cell --cor
      - 27.579
      - 28.911
    * - ``gsense_ms``
-     - 0.28365
+     - 0.28364
      - 0.34258
      - 0.26765
      - 0.36684
@@ -156,13 +156,13 @@ Each crossing ran ``signoff sim signoff/crossings/ridgeline.toml comp_cell --cor
    * - ``gm_re_20g_ms_c01``
      - 0.86141
      - 0.79312
-     - 0.88895
+     - 0.88896
      - 0.76185
    * - ``gm_re_2g_ms_c01``
-     - -0.052445
-     - -0.044424
-     - -0.058193
-     - -0.035849
+     - -0.052446
+     - -0.044425
+     - -0.058194
+     - -0.03585
    * - ``ic_ua_c10``
      - 362.53
      - 366.23
@@ -174,25 +174,25 @@ Each crossing ran ``signoff sim signoff/crossings/ridgeline.toml comp_cell --cor
      - 1.0491
      - 0.88144
    * - ``gm_re_2g_signed_ms_c10``
-     - -0.05465
-     - -0.0466
-     - -0.059426
+     - -0.054651
+     - -0.046601
+     - -0.059427
      - -0.038257
    * - ``gm_re_10g_ms``
-     - 0.29475
+     - 0.29474
      - 0.27368
-     - 0.35545
+     - 0.35544
      - 0.19534
    * - ``gm_mag_10g_ms``
-     - 0.64874
-     - 0.5729
-     - 0.66333
+     - 0.64875
+     - 0.57291
+     - 0.66334
      - 0.55282
    * - ``ic_over_gm_10g_v``
-     - 0.55883
-     - 0.63926
-     - 0.58121
-     - 0.61888
+     - 0.55882
+     - 0.63925
+     - 0.5812
+     - 0.61887
    * - ``gm_re_2g_ms_c10``
      - 0
      - 0
@@ -200,7 +200,7 @@ Each crossing ran ``signoff sim signoff/crossings/ridgeline.toml comp_cell --cor
      - 0
    * - ``pole_ghz``
      - 13.327
-     - 12.801
+     - 12.8
      - 13.556
      - 12.852
    * - ``ginj_20g_ms_c10``
@@ -220,9 +220,9 @@ Each crossing ran ``signoff sim signoff/crossings/ridgeline.toml comp_cell --cor
      - 0.56419
    * - ``vds_mt_v``
      - 0.47217
-     - 0.38479
-     - 0.46545
-     - 0.38701
+     - 0.38478
+     - 0.46544
+     - 0.387
    * - ``vrd_v``
      - 0.27245
      - 0.27478
@@ -240,13 +240,13 @@ Each crossing ran ``signoff sim signoff/crossings/ridgeline.toml comp_cell --cor
      - 1.153
    * - ``gm_re_20g_ms_c11``
      - 1.0411
-     - 0.95493
+     - 0.95492
      - 1.0749
      - 0.9065
    * - ``gm_re_2g_ms_c11``
-     - -0.055067
-     - -0.046978
-     - -0.058467
+     - -0.055068
+     - -0.046979
+     - -0.058469
      - -0.039269
    * - Rows missed
      - none
@@ -268,19 +268,19 @@ Each crossing ran ``signoff sim signoff/crossings/ridgeline.toml bias_gen --corn
      - fast_wcs
      - slow_bcs
    * - ``vbn_v_c00``
-     - 8.0121e-9
+     - 8.012e-9
      - 1.7488e-5
      - 1.497e-6
-     - 1.9088e-8
+     - 1.9087e-8
    * - ``itail_ua_c00``
-     - 9.474e-5
+     - 9.4738e-5
      - 0.39247
      - 0.043379
      - 0.0016196
    * - ``vtail_v_c00``
      - 1.0276
      - 0.80556
-     - 0.93388
+     - 0.93387
      - 0.90428
    * - ``vbn_v_c01``
      - 0.46525
@@ -293,9 +293,9 @@ Each crossing ran ``signoff sim signoff/crossings/ridgeline.toml bias_gen --corn
      - 209.31
      - 182.18
    * - ``vtail_v_c01``
-     - 0.56965
-     - 0.48958
-     - 0.56877
+     - 0.56964
+     - 0.48957
+     - 0.56876
      - 0.4843
    * - ``vbn_v_c10``
      - 0.51893
@@ -308,9 +308,9 @@ Each crossing ran ``signoff sim signoff/crossings/ridgeline.toml bias_gen --corn
      - 385.53
      - 342.13
    * - ``vtail_v_c10``
-     - 0.50061
+     - 0.5006
      - 0.41513
-     - 0.49555
+     - 0.49554
      - 0.41527
    * - ``vbn_v_c11``
      - 0.54031
@@ -324,9 +324,9 @@ Each crossing ran ``signoff sim signoff/crossings/ridgeline.toml bias_gen --corn
      - 422.88
    * - ``vtail_v_c11``
      - 0.47217
-     - 0.38479
-     - 0.46545
-     - 0.38701
+     - 0.38478
+     - 0.46544
+     - 0.387
    * - ``vgt_v``
      - 0.89193
      - 0.75534
@@ -346,17 +346,17 @@ Each crossing ran ``signoff sim signoff/crossings/ridgeline.toml bias_gen --corn
      - 0.58835
      - 0.58866
      - 0.60587
-     - 0.56936
+     - 0.56935
    * - ``igain_ma``
-     - 5.8861
-     - 5.9329
-     - 6.1269
-     - 5.6721
+     - 5.886
+     - 5.9327
+     - 6.1267
+     - 5.672
    * - ``vd1_v``
-     - 1.2724
-     - 1.0321
-     - 1.1504
-     - 1.1543
+     - 1.271
+     - 1.0307
+     - 1.1489
+     - 1.153
    * - ``vgt_final_v``
      - 0.89193
      - 0.75534
@@ -373,45 +373,45 @@ Each crossing ran ``signoff sim signoff/crossings/ridgeline.toml bias_gen --corn
      - 0.43357
      - 0.52881
    * - ``igain_final_ma``
-     - 5.8861
-     - 5.9329
-     - 6.1268
-     - 5.6721
+     - 5.886
+     - 5.9327
+     - 6.1267
+     - 5.672
    * - ``itail_final_ua``
      - 447.5
      - 449.18
      - 472.89
      - 422.88
    * - ``vgt_settle_ns``
-     - 4661.8
-     - 3668.8
-     - 5677.4
-     - 2897.1
+     - 4670.4
+     - 3673.8
+     - 5687.5
+     - 2900.2
    * - ``vcas_settle_ns``
      - 0
      - 0
      - 0
      - 0
    * - ``vbn_settle_ns``
-     - 2.9985
-     - 5.5754
-     - 4.4394
-     - 3.4017
+     - 3.0144
+     - 5.5753
+     - 4.4387
+     - 3.397
    * - ``igain_settle_ns``
-     - 6221.8
-     - 4673.8
-     - 7387.4
-     - 3817.1
+     - 6230.4
+     - 4678.8
+     - 7397.5
+     - 3820.2
    * - ``itail_settle_ns``
-     - 10.185
+     - 10.153
      - 10.767
      - 10.556
-     - 9.3021
+     - 9.2984
    * - ``settle_ns``
-     - 6221.8
-     - 4673.8
-     - 7387.4
-     - 3817.1
+     - 6230.4
+     - 4678.8
+     - 7397.5
+     - 3820.2
    * - Rows missed
      - none
      - none
@@ -437,15 +437,15 @@ Each crossing ran ``signoff sim signoff/crossings/ridgeline.toml term_servo --co
      - 0.76677
      - 0.88154
    * - ``vgt_shift_signed_mv``
-     - -4.1359e-5
-     - -0.0018938
-     - -0.0011161
-     - -0.00013676
+     - -4.1682e-5
+     - -0.0018934
+     - -0.0011159
+     - -0.00013602
    * - ``vgt_shift_mv``
-     - 4.1359e-5
-     - 0.0018938
-     - 0.0011161
-     - 0.00013676
+     - 4.1682e-5
+     - 0.0018934
+     - 0.0011159
+     - 0.00013602
    * - ``vtrimg_v``
      - 0.33842
      - 0.24108
@@ -479,47 +479,47 @@ Each crossing ran ``signoff sim signoff/crossings/ridgeline.toml term_servo --co
    * - ``ugf_g_hz``
      - 956220.0
      - 551180.0
-     - 1454300.0
+     - 1454400.0
      - 541350.0
    * - ``phase_g``
      - -76.522
      - -98.449
-     - -90.77
+     - -90.771
      - -91.763
    * - ``pm_g_deg``
      - 103.48
      - 81.551
-     - 89.23
+     - 89.229
      - 88.237
    * - ``ugf_d_hz``
      - 285160.0
      - 183530.0
-     - 375550.0
-     - 183860.0
+     - 375600.0
+     - 183870.0
    * - ``phase_d``
      - -79.903
      - -88.82
-     - -77.446
-     - -87.433
+     - -77.438
+     - -87.432
    * - ``pm_d_deg``
      - 100.1
      - 91.18
-     - 102.55
-     - 92.567
+     - 102.56
+     - 92.568
    * - ``settle_g_ns``
-     - 4668.8
+     - 4670.5
      - 4281.2
-     - 5312.3
+     - 5308.6
      - 3787.7
    * - ``settle_d_ns``
-     - 1236.7
+     - 1237.6
      - 3061.2
-     - 1604.2
-     - 1605.3
+     - 1605.6
+     - 1605.4
    * - ``servo_settle_ns``
-     - 4668.8
+     - 4670.5
      - 4281.2
-     - 5312.3
+     - 5308.6
      - 3787.7
    * - Rows missed
      - none
@@ -547,29 +547,29 @@ Each crossing ran ``signoff sim signoff/crossings/ridgeline.toml termination --c
      - 0.27954
    * - ``vtrimd_v``
      - 0.63681
-     - 0.34972
-     - 0.52817
-     - 0.43986
+     - 0.34971
+     - 0.52816
+     - 0.43985
    * - ``vgt_v``
      - 0.89193
      - 0.75534
      - 0.76672
      - 0.88151
    * - ``vdt_drop_mv``
-     - 46.56
-     - 46.851
-     - 48.569
-     - 44.649
+     - 47.966
+     - 48.263
+     - 50.041
+     - 45.99
    * - ``term_g_ohm``
      - 50.903
      - 48.671
      - 52.917
      - 46.253
    * - ``term_d_ohm``
-     - 49.886
-     - 48.84
-     - 52.491
-     - 46.012
+     - 49.967
+     - 48.951
+     - 52.629
+     - 46.089
    * - Rows missed
      - none
      - none
@@ -590,95 +590,95 @@ Each crossing ran ``signoff sim signoff/crossings/ridgeline.toml sparam --corner
      - fast_wcs
      - slow_bcs
    * - ``s21_1g_db``
-     - 11.176
-     - 9.9251
-     - 11.722
-     - 9.596
+     - 11.215
+     - 9.9755
+     - 11.762
+     - 9.6439
    * - ``bw_ghz``
-     - 21.988
-     - 21.026
-     - 19.904
-     - 23.253
-   * - ``bw00_ghz``
-     - 18.174
-     - 18.38
-     - 15.647
-     - 21.051
-   * - ``bw_boost_pct``
+     - 21.854
      - 20.986
-     - 14.396
-     - 27.207
-     - 10.464
+     - 20.197
+     - 22.97
+   * - ``bw00_ghz``
+     - 17.591
+     - 18.104
+     - 15.748
+     - 20.077
+   * - ``bw_boost_pct``
+     - 24.234
+     - 15.921
+     - 28.248
+     - 14.408
    * - ``s11_max_db``
-     - -13.133
-     - -13.177
-     - -13.513
-     - -12.479
+     - -12.809
+     - -13.376
+     - -13.205
+     - -12.698
    * - ``s22_max_db``
-     - -14.542
-     - -18.685
-     - -15.586
-     - -16.229
+     - -13.732
+     - -16.748
+     - -14.773
+     - -14.953
    * - ``gd_spread_1_15g_ps``
-     - 19.204
-     - 22.822
-     - 20.479
-     - 19.08
+     - 19.508
+     - 22.817
+     - 21.082
+     - 18.719
    * - ``s21_1g_db_c00``
-     - 11.23
-     - 9.9633
-     - 11.79
-     - 9.6245
+     - 11.266
+     - 10.012
+     - 11.829
+     - 9.6705
    * - ``flat_1_15g_db_c00``
-     - 2.4075
-     - 2.298
-     - 2.8507
-     - 1.7488
+     - 2.401
+     - 2.2455
+     - 2.8086
+     - 1.7319
    * - ``s21_1g_db_c01``
-     - 11.177
-     - 9.9259
-     - 11.72
-     - 9.5975
+     - 11.216
+     - 9.9764
+     - 11.761
+     - 9.645
    * - ``flat_1_15g_db_c01``
-     - 1.9829
-     - 1.9296
-     - 2.3723
-     - 1.5821
+     - 1.9753
+     - 1.76
+     - 2.1982
+     - 1.6388
    * - ``s21_1g_db_c10``
-     - 11.176
-     - 9.9251
-     - 11.722
-     - 9.596
+     - 11.215
+     - 9.9755
+     - 11.762
+     - 9.6439
    * - ``flat_1_15g_db_c10``
-     - 1.9771
-     - 1.7753
-     - 2.1965
-     - 1.6004
+     - 1.9399
+     - 1.6232
+     - 1.9767
+     - 1.5818
    * - ``s21_1g_db_c11``
-     - 11.176
-     - 9.9253
-     - 11.724
-     - 9.5954
+     - 11.215
+     - 9.9754
+     - 11.763
+     - 9.6433
    * - ``flat_1_15g_db_c11``
-     - 1.9684
-     - 1.7279
-     - 2.1445
-     - 1.591
+     - 1.906
+     - 1.5865
+     - 1.9263
+     - 1.5451
    * - ``k_min``
-     - 1.7238
-     - 2.3247
-     - 1.7279
-     - 2.2253
+     - 1.5508
+     - 2.0512
+     - 1.5347
+     - 1.9886
    * - ``delta_max``
-     - 0.30602
-     - 0.30654
-     - 0.33342
-     - 0.27005
+     - 0.32824
+     - 0.30832
+     - 0.33103
+     - 0.27691
    * - Rows missed
-     - bw_stretch 21.9885 GHz (at least 22)
-     - bw_boost 14.396 % (at least 15), bw_stretch 21.0256 GHz (at least 22)
-     - bw_stretch 19.9045 GHz (at least 22)
-     - bw_boost 10.464 % (at least 15)
+     - bw_stretch 21.8544 GHz (at least 22)
+     - bw_stretch 20.9858 GHz (at least 22)
+     - bw_stretch 20.1968 GHz (at least 22)
+     - bw_boost 14.408 % (at least 15)
 
 kick
 ----
@@ -694,40 +694,40 @@ Each crossing ran ``signoff sim signoff/crossings/ridgeline.toml kick --corner C
      - fast_wcs
      - slow_bcs
    * - ``out_early``
-     - 0.30688..0.34426
-     - 0.25807..0.28258
-     - 0.30431..0.34196
-     - 0.27237..0.29922
+     - 0.30567..0.3529
+     - 0.25979..0.29037
+     - 0.30677..0.3538
+     - 0.27123..0.30421
    * - ``out_late``
-     - 0.00028745..0.00028803
-     - 0.00024261..0.00024469
-     - 0.00030628..0.00030726
-     - 0.00025531..0.00025806
+     - 0.00029024..0.00029073
+     - 0.00024524..0.00024646
+     - 0.00030921..0.00030996
+     - 0.0002578..0.00025993
    * - ``g3_early``
-     - 0.080251..0.093009
-     - 0.08081..0.088454
-     - 0.078524..0.091135
-     - 0.082838..0.091108
+     - 0.083769..0.09949
+     - 0.084335..0.094408
+     - 0.081664..0.096754
+     - 0.086736..0.098077
    * - ``g3_late``
-     - 3.2858e-05..3.3586e-05
-     - 3.3917e-05..3.4039e-05
-     - 3.3857e-05..3.4299e-05
-     - 3.19e-05..3.2233e-05
+     - 3.2964e-05..3.3671e-05
+     - 3.3898e-05..3.4126e-05
+     - 3.396e-05..3.4387e-05
+     - 3.1907e-05..3.2317e-05
    * - ``d3_early``
-     - 0.25904..0.29471
-     - 0.21816..0.23971
-     - 0.26202..0.28994
-     - 0.22908..0.25791
+     - 0.26557..0.31418
+     - 0.2245..0.25545
+     - 0.26825..0.30812
+     - 0.23925..0.27485
    * - ``d3_late``
-     - 0.00029114..0.00029196
-     - 0.000242..0.00024411
-     - 0.00030665..0.00030777
-     - 0.0002578..0.00026073
+     - 0.00029411..0.00029477
+     - 0.00024461..0.00024587
+     - 0.00030969..0.00031053
+     - 0.00026041..0.00026271
    * - ``decay_db``
-     - 58.961..60.106
-     - 59.024..59.918
-     - 58.602..59.513
-     - 58.876..60.004
+     - 59.094..60.573
+     - 59.21..60.377
+     - 58.729..59.955
+     - 59.187..60.469
    * - Rows missed
      - none
      - none

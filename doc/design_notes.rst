@@ -394,6 +394,44 @@ signoff's extraction took the gate offset once a finger
   finger, so the joiner sums areas by device and merges only instances
   whose areas agree.
 
+M1 and M2 as one drawn device each lost a third of the bandwidth
+  On the joined netlist (the kit's count) the design gave code 10 14.27,
+  13.21, 13.02 and 15.25 GHz at tt, slow_cold, slow_hot and fast_cold. M1
+  and M2 are now each drawn as seven devices of four fingers, M2's above
+  M1's, sharing their end columns so that a row keeps the 29 columns of one
+  28-finger device and the core its area. Each device is contacted at both
+  ends of every finger from the two metal2 strips that run from the lane.
+  M1's RG falls from 42 to 7.7 ohm and M2's to 6.8 ohm. The attempts, code
+  10, bandwidth and bandwidth gain over code 00 (sparam bench, fingers joined
+  by hand until the joiner landed, then ``make joined``):
+
+  1. M1 as 7 x 4 alone: 18.38 GHz and 15.2 % at tt, 16.41 GHz at slow_hot,
+     and at fast_cold K 1.16 and S11 -11.46 dB. M2's 40 ohm sat between its
+     gate and C1 and loaded the drain line.
+  2. M1 and M2 as 7 x 4: 20.86 GHz and 17.8 % at tt, 17.80 GHz at slow_hot,
+     K 1.41 at fast_cold. M1 as 4 x 7 with M2 as 7 x 4 gave 19.72 GHz, and
+     M1 as 14 x 2 with the final wiring 16.62 GHz at slow_hot against 17.80
+     for 7 x 4, because under three fingers the model adds 40 nm of charge
+     length. Mc as two devices of five fingers moved the bandwidth by
+     0.05 GHz, since its gate offset sits behind Cc1 and the 2.1 kohm Rg, so
+     Mc stays one device.
+  3. The split took about 23 fF off each gate tap, which the per-finger
+     netlist had carried, and the bandwidth gain at tt was 17.6 %. A 3.6 um
+     cap_cmim on every gate tap (drawn in each gain cell, XtapG1 to XtapG5)
+     brought it to 19.3 % (4.2 um: 20.0 %, but 16.82 GHz at slow_hot).
+  4. The gate and drain sections at 320 and 345 pH (300 and 330 before)
+     gave 0.66 GHz more at slow_hot for 0.08 less K at fast_cold. A gate
+     line at 330 pH took S11 at fast_cold to -10.94 dB, and a drain line at
+     360 pH K to 1.36.
+  5. The compensation was left as it was. A code 10 current 1.3 times
+     higher, Cs at 2.6 or 3.4 um, or Cc1 or Cc2 at 4.5 um each traded
+     bandwidth gain against K at fast_cold.
+
+  With M1 and M2 split, the pads and the new sections the joined netlist
+  gives 21.55, 18.87, 17.80 and 24.40 GHz, a bandwidth gain of 20.24 % at tt
+  and 20.68 % at slow_cold, and K of 1.40 or more at every code. At the
+  low-loss bound (``signoff/bound.toml``) K stays at 1.59 or more.
+
 Benches
 -------
 
@@ -492,6 +530,41 @@ KLU found no operating point at codes 01 and 11
   way and converged in under a minute with ``.options sparse`` (hand runs of
   the tt deck). The configurations are back on Sparse, and the transistor
   S-parameters then took 144 s in the model bench at tt.
+
+The cascode's gate resistance was left out of the model
+  With M1 and M2 as seven devices of four fingers the model bench gave
+  3.96, 0.71, 3.34 and 6.60 % at tt, slow_cold, slow_hot and fast_cold, and
+  at every tap the fit drove Cdrain to zero and still left 8 fF too much.
+  The RF model puts 6.8 ohm between VCAS and M2's charges, so when the
+  drain moves M2's Cgd pushes current into that resistor, M2's own gate
+  leads VCAS and the inner node follows it. In the gain_cell block run at
+  tt and 10 GHz the inner node ran at 0.105 + 0.012j of the drain, where the
+  stage without the resistor gave -0.012j, and the bench read the lead as
+  23 fF of drain capacitance and a loss branch of 37 fF behind 72 ohm. With
+  M1 and M2 as one device of 28 fingers each (42 and 41 ohm) the same
+  misfit was 142 fF behind 50 ohm, and the model gave 8.34 GHz against
+  14.27 GHz at tt. M2's gate is now an internal node of the model behind the
+  kit's count (rgcas, read as [rg] at the block run's operating point), and
+  Mc's gate likewise (rgate, 50 ohm).
+
+The tap fit moved the gate's loss with Cgs
+  The fit took 1.9 fF off each Cgs, which sits behind Rgate, and so took
+  about 6 % of the gate's series loss with it. It now moves each gate tap's
+  wiring capacitance instead.
+
+A drain fitted to one cell's VCAS was too lossy in the amplifier
+  A fit that made the single-cell block run exact (M2's Cgs from how far
+  VCAS follows the inner node, 81.4 fF against the operating point's
+  57.6 fF, and the drain's remainder solved through the stage's equations)
+  gave 7.88, 4.97, 3.18 and 6.49 %, because one cell's soft VCAS adds loss
+  that the fit put on the drain. The drain block run now loads VCAS with the
+  other four cells' decoupling through a meter, as in the amplifier, and
+  the remainder beyond the stage's own equations is one series branch
+  (28.2 fF behind 106 ohm at tt, M2's drain junction). The model then gives
+  1.14, 1.66, 2.67 and 0.71 % (model bench at each corner, joined
+  netlist). M1's Rgate stays as y11 gives it (15.4 ohm at tt against the
+  kit's 7.7 ohm), because about half of Re(y11) at 10 GHz is Cgd current
+  into the lagging inner node, which the gate line sees too.
 
 Datasheet runs
 --------------

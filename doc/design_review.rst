@@ -10,8 +10,10 @@ to R22. The bias and compensation were then changed, and the new plan was
 reviewed against the specification alone, with the cells rebuilt from the
 plan's sizes in ngspice, which added R23 to R27. A review of the drawn and
 extracted core, with single runs on copies of its decks, added R28 to R32,
-and a review of the termination servo's plan against the specification
-added R33 to R37. The table keeps each
+a review of the termination servo's plan against the specification
+added R33 to R37, and a review of the landed servo design with runs of its
+extraction, and of the plan revision on gate resistance, added R38 to R43.
+The table keeps each
 failing case, its severity, the fix and the test or run that covers it.
 Where a run is named, its figures are in the README's results and in
 ``doc/design_notes.rst``.
@@ -341,3 +343,62 @@ Where a run is named, its figures are in the README's results and in
        keep 56.7 mV or more. MR2 needs a bias of its own and stands in
        ``signoff/pending``.
      - op bench, own row sat_margin
+   * - R38
+     - signoff's extraction writes each of M1's 28 fingers as its own
+       instance, so M1's RG came to 3.4 ohm where the kit, which takes RGO
+       once a drawn device, gives 42 ohm. With each drawn device one
+       instance code 10 gave 14.27, 13.21, 13.02 and 15.25 GHz at the four
+       corners.
+     - breaks bw at every corner
+     - The project's extraction (``make joined``) joins each drawn device's
+       fingers from the GDS's device table, and both configurations sign
+       off on it. M1 and M2 are drawn as seven devices of four fingers, the
+       gate taps padded and the lines re-tuned (``doc/design_notes.rst``).
+     - rows bw, bw_range, bw_boost on the joined netlist; tests/join.test
+   * - R39
+     - A failed operating point let wrs2p write the previous code's data
+       under the next code's name, and the post judged it.
+     - a figure that cannot fail
+     - ``setplot new`` before every ac and sp, every post checks the run's
+       log for a failed analysis or the transient fallback and rejects two
+       codes' identical files. The fixture's sources carry dc values, so
+       source stepping works, and gmin stepping is left out.
+     - tests/runlog.test; the run logs of every CI run
+   * - R40
+     - M1 split into seven devices on the landed lines gave 16.41 GHz at
+       slow_hot, 15.1 % of bandwidth gain at tt and K 1.18 at fast_cold,
+       code 11, because the split also took 23 fF off each gate tap.
+     - misses the margins of bw_boost and k_min
+     - M2 split as well, a 3.6 um pad on every gate tap, and the sections
+       at 320 and 345 pH. The joined netlist then gives 17.80 GHz or more,
+       20.2 % and 20.7 % at tt and slow_cold, and K 1.40 or more.
+     - rows bw, bw_boost, k_min with their range rows; make crossings
+   * - R41
+     - RGO is a fitted constant and the design draws plain PCells, so the
+       real gate loss can be lower than the kit's count, and a compensation
+       tuned at that count could over-compensate.
+     - stability
+     - ``signoff/bound.toml`` judges the same devices with every finger its
+       own instance (the low-loss bound) at every corner and code.
+     - rows k_bound, delta_bound, ring_decay_bound
+   * - R42
+     - LVS merges parallel devices and compares total widths, so a wrong
+       count of drawn devices or fingers passes it, and the joiner would
+       trust it.
+     - a silent bandwidth error
+     - ``layout/devices.py`` reads each drawn device from the GDS with its
+       gate boxes on every build, and the joiner claims every finger by its
+       position. It fails on an unclaimed finger, a count that differs from
+       the drawn ng, mixed w, l, flags or nets, and on a missing or garbled
+       input. Every join checks that the bound holds signoff's fingers
+       exactly. The model bench builds its block cells from the joined
+       netlist.
+     - tests/join.test; make joined in CI
+   * - R43
+     - On the joined netlists at fast_cold, codes 01 and 10, every stepping
+       failed and two codes' files came out byte-identical.
+     - a figure that cannot fail
+     - As R39. Source stepping converged in all 256 operating points of a
+       hand sweep (corners, range points, crossings, 40 samples), with
+       VTRIMG, VTRIMD and VGT at the gmin-stepped values.
+     - the run logs of every CI run; the op and termination benches

@@ -122,9 +122,10 @@ is listed where it is missed. Rows that the limits set at fewer corners\
 here too, as information. A run that gives no figures is written below its\
 table and fails the target, and a missed row does not." ""
 lappend text "The block benches (gain_cell, comp_cell, bias_gen) simulate the leaf\
-schematics. sparam and kick simulate the whole amplifier with da_core's\
-capacitance-only extraction, because the configuration names its layout,\
-and the trim decoder as kit standard-cell transistors. signoff's own line\
+schematics, and term_servo its own. termination, sparam and kick simulate\
+the whole amplifier with the project's extraction of da_core (each drawn\
+device one instance, capacitance only, make joined), and the trim decoder as\
+kit standard-cell transistors. signoff's own line\
 below each table names only the cells that it simulated from SPICE." ""
 
 set corner_rows {}

@@ -1,11 +1,11 @@
 Crossings
 =========
 
-CI runs every row at the four corners of the locked limits. The specification's ranges also allow corners that those four do not cross, so each block's shortest bench and the whole amplifier's S-parameter and kick benches are run once at each of them, outside CI, by ``make crossings``. This page is written by that run (scripts/crossings.tcl) from the circuit at revision ``12210c0-dirty``. The corners are defined in ``signoff/crossings/ridgeline.toml``, which is not among CI's configurations.
+CI runs every row at the four corners of the locked limits. The specification's ranges also allow corners that those four do not cross, so each block's shortest bench and the whole amplifier's S-parameter and kick benches are run once at each of them, outside CI, by ``make crossings``. This page is written by that run (scripts/crossings.tcl) from the circuit at revision ``9fd0494``. The corners are defined in ``signoff/crossings/ridgeline.toml``, which is not among CI's configurations.
 
 Each table gives the figures that the bench prints, and a range a..b is the spread over the trim codes. A row that signoff judges at a crossing is listed where it is missed. Rows that the limits set at fewer corners (bw_boost, power, the compensation cell's rows, the stretch rows) are judged here too, as information. A run that gives no figures is written below its table and fails the target, and a missed row does not.
 
-The block benches (gain_cell, comp_cell, bias_gen) simulate the leaf schematics. sparam and kick simulate the whole amplifier with da_core's capacitance-only extraction, because the configuration names its layout, and the trim decoder as kit standard-cell transistors. signoff's own line below each table names only the cells that it simulated from SPICE.
+The block benches (gain_cell, comp_cell, bias_gen) simulate the leaf schematics, and term_servo its own. termination, sparam and kick simulate the whole amplifier with the project's extraction of da_core (each drawn device one instance, capacitance only, make joined), and the trim decoder as kit standard-cell transistors. signoff's own line below each table names only the cells that it simulated from SPICE.
 
 .. list-table::
    :header-rows: 1

@@ -1001,3 +1001,11 @@ CI took 102 minutes on the held design
   reached signoff's 30-minute time-out, so neither is held by the step
   limit. The start-up row gives no figure on the extraction in any case
   (``signoff/pending``), and its bench keeps the default time-out.
+
+  On the project's extraction (83 MOS instances in place of 866), with the
+  operating point by source stepping and the start-up bench's charge
+  tolerance at 1e-13 C, the clean-clone CI run at commit 704a985 took 413 s
+  in ``make test``: 241 s in the spec check of ``signoff/ridgeline.toml``
+  and 54 s in its faults, with the low-loss bound's configuration (55 s)
+  and ``signoff/core.toml`` in the rest. The P1dB and eye steps stay at 2 ps
+  and 1 ps.

@@ -59,12 +59,10 @@ proc join::instances {text} {
         set words [regexp -all -inline {\S+} $line]
         set nodes {}
         set params [dict create]
-        set model ""
         foreach word [lrange $words 1 end] {
-            if {[string first = $word] > 0} {
-                lassign [split $word =] key value
+            if {[regexp {^([^=]+)=([^=]+)$} $word -> key value]} {
                 dict set params $key $value
-            } elseif {$model eq "" && [dict size $params] == 0} {
+            } elseif {[string first = $word] < 0 && [dict size $params] == 0} {
                 lappend nodes $word
             } else {
                 fail "unparsed word '$word' in: $line"

@@ -186,7 +186,7 @@ test join-missing {a missing input file fails} -body {
 } -returnCodes error -match glob -result {*cannot read*none.spice*}
 
 test join-garbled-netlist {an unparsed instance line fails} -body {
-    joined {magic final} {{X10 out VSS} {X10 out = VSS}}
-} -returnCodes error -match glob -result {*}
+    joined final {{X10 out VSS} {X10 out = VSS}}
+} -returnCodes error -match glob -result {*unparsed word '=' in: X10 out = VSS*}
 
 cleanupTests

@@ -1,4 +1,4 @@
-* join test cell, flat
+* join test cell, as Magic names it, written by generate.sh from netlist.spice
 X0 a_10_10# label1x label0x label0x sg13_lv_nmos ad=0.3p pd=2.6u as=0.1p ps=1.2u w=1u l=0.13u pre_layout=0 rfmode=1
 X1 label0x label1x a_10_10# label0x sg13_lv_nmos ad=0.2p pd=1.4u as=0.4p ps=2.8u w=1u l=0.13u pre_layout=0 rfmode=1
 X2 a_10_10# label1x label0x label0x sg13_lv_nmos ad=0.3p pd=2.6u as=0.1p ps=1.2u w=1u l=0.13u pre_layout=0 rfmode=1

@@ -5,13 +5,14 @@
 cd "$(dirname "$0")"
 sed -e 's/\bout\b/a_10_10#/g; s/\bin\b/label1x/g; s/\bVSS\b/label0x/g; s/\bVDD\b/label2x/g' \
     -e 's/\btail\b/a_20_20#/g; s/\bbias\b/a_30_30#/g; s/\bx\b/a_40_40#/g; s/\bg2\b/a_50_50#/g' \
-    -e 's/extracted by Magic/flat/' netlist.spice | grep -v '^Cw\|^\.subckt\|^\.ends' > flat.spice
+    -e 's/extracted by Magic/as Magic names it, written by generate.sh from netlist.spice/' netlist.spice | grep -v '^Cw\|^\.subckt\|^\.ends' > flat.spice
 
 ext() {
     x=$(awk "BEGIN {print int($2 / 0.005 + 0.5)}")
     echo "device msubckt $1 $x 0 $((x + 1)) 1 l=$4 w=$3 \"$5\" \"$6\" $4 0 \"$7\" $3 100,20 \"$8\" $3 100,20"
 }
 {
+    echo "# written by generate.sh: one device a finger of netlist.spice"
     echo "timestamp 1"
     echo "version 8.3"
     echo "tech ihp-sg13g2"
@@ -34,4 +35,4 @@ ext() {
     done
     echo 'device rsubckt rppd 900 0 901 1 w=100 l=400 "label0x" "a_10_10#" 0 0 "label2x" 100 0 "label0x" 100 0'
 } > flat.ext
-echo "UNIT 0.005" > extract.log
+printf "# written by generate.sh\nUNIT 0.005\n" > extract.log

@@ -1,7 +1,4 @@
 # Drawn MOS devices of a GDS: devices.py GDS TOP TABLE
-# One line a drawn device (a kit PCell placed once): model, finger w and l in
-# um, its fingers, the instance path, then each gate's box in um in the top
-# cell's frame. The finger joiner claims the extracted fingers by these boxes.
 import sys
 
 import klayout.db as db
@@ -75,6 +72,7 @@ def main():
     walk(layout, cell, db.ICplxTrans(), "", device_cells(layout), rows)
     if not rows:
         fail(f"{top} holds no drawn MOS device")
+    # model, finger w and l, fingers, path, then every gate's box in the top's um
     with open(table, "w") as handle:
         handle.write(f"# drawn MOS devices of {top}, written by layout/devices.py\n")
         for model, w, l, fingers, where, gates in rows:

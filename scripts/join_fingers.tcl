@@ -1,17 +1,5 @@
-# Finger joiner: the project's extraction of a drawn cell
-#
-# signoff's extraction writes every MOS finger as its own instance, which
-# gives the RF model's gate offset (RGO) once a finger. The kit counts it once
-# a drawn device, so each drawn device's fingers become one instance with its
-# ng, and identical drawn devices on the same nets one instance with m. The
-# drawn devices come from the GDS (layout/devices.py); each finger is claimed
-# by the gate box that holds the point Magic gave it in its .ext file.
-#
+# Each drawn device's fingers as one instance (make joined)
 #   tclsh scripts/join_fingers.tcl MAGIC_DIR NETLIST TABLE JOINED BOUND
-#
-# MAGIC_DIR is the cell's folder of `signoff extract` (flat.ext, flat.spice,
-# extract.log) and NETLIST the netlist that it wrote. BOUND is the low-loss
-# bound: the same devices with every finger its own instance (ng=1, m=fingers).
 
 namespace eval join {}
 
@@ -198,8 +186,9 @@ proc join::claim {devices fingers} {
     return $owners
 }
 
-# One drawn device from its finger instances: {nodes model params fingers},
-# with areas and perimeters summed by each finger's orientation
+# One drawn device from its finger instances: {nodes model params ng name
+# fingers}, with areas and perimeters summed by each finger's orientation and
+# fingers a list of {name areas}, each turned to the device's orientation
 proc join::device {entry instances} {
     lassign $entry model w l ng path
     if {[llength $instances] != $ng} {
@@ -342,7 +331,10 @@ proc join::expand {lines} {
     return [lsort $result]
 }
 
-# The whole join: the joined netlist's text and the bound's
+# The whole join: the joined netlist's text and the bound's. MAGIC_DIR's
+# flat.ext gives each finger a point inside its gate, which picks its drawn
+# device from the GDS's table; flat.spice names Magic's nodes in the
+# netlist's order. The bound keeps every finger its own instance.
 proc join::run {ext_text log_text magic_text final_text table_text} {
     if {![regexp -line {^UNIT\s+([0-9.eE+-]+)\s*$} $log_text -> unit] || ![string is double -strict $unit] || $unit <= 0} {
         fail "extract.log gives no UNIT line"

@@ -387,7 +387,7 @@ signoff's extraction took the gate offset once a finger
   and every join checks that the bound holds exactly signoff's fingers. At tt
   (``signoff sim signoff/ridgeline.toml sparam --corner tt --samples 0``) the
   bound gave signoff's S-parameters within 0.0003 dB at every code, and the
-  joined netlist, 83 MOS instances against 846, gave code 10 14.27 GHz
+  joined netlist (then 83 MOS instances against 846) gave code 10 14.27 GHz
   against 21.66 GHz, with a four-code run in about 10 s against 280 s.
   Averaging the junction areas of a device's fingers moved S22 by up to
   0.09 dB, because Magic puts each diffusion node's whole area on one
@@ -1002,7 +1002,7 @@ CI took 102 minutes on the held design
   limit. The start-up row gives no figure on the extraction in any case
   (``signoff/pending``), and its bench keeps the default time-out.
 
-  On the project's extraction (83 MOS instances in place of 866), with the
+  On the project's extraction (115 MOS instances in place of 846), with the
   operating point by source stepping and the start-up bench's charge
   tolerance at 1e-13 C, the clean-clone CI run at commit 704a985 took 413 s
   in ``make test``: 241 s in the spec check of ``signoff/ridgeline.toml``

@@ -539,7 +539,7 @@ The cascode's gate resistance was left out of the model
   drain moves M2's Cgd pushes current into that resistor, M2's own gate
   leads VCAS and the inner node follows it. In the gain_cell block run at
   tt and 10 GHz the inner node ran at 0.105 + 0.012j of the drain, where the
-  stage without the resistor gave -0.012j, and the bench read the lead as
+  stage without the resistor gave -0.012j, and the bench read that phase advance as
   23 fF of drain capacitance and a loss branch of 37 fF behind 72 ohm. With
   M1 and M2 as one device of 28 fingers each (42 and 41 ohm) the same
   misfit was 142 fF behind 50 ohm, and the model gave 8.34 GHz against

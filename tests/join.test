@@ -12,7 +12,7 @@ proc text {name} {
 
 # the joiner on the test cell, with string maps applied to one input
 proc joined {{which {}} {map {}}} {
-    set inputs [dict create ext flat.ext log extract.log magic flat.spice final netlist.spice table devices.txt]
+    set inputs [dict create ext magic_ext.txt log extract.log magic flat.spice final netlist.spice table devices.txt]
     dict for {key name} $inputs {
         set value [text $name]
         if {$key in $which} {
@@ -169,7 +169,7 @@ test join-garbled-table {a garbled device line fails} -body {
 } -returnCodes error -match glob -result {*garbled device line*}
 
 test join-empty-table {a table with no device fails} -body {
-    join::run [text flat.ext] [text extract.log] [text flat.spice] [text netlist.spice] "# nothing\n"
+    join::run [text magic_ext.txt] [text extract.log] [text flat.spice] [text netlist.spice] "# nothing\n"
 } -returnCodes error -match glob -result {*lists no device*}
 
 test join-order {a netlist whose instances are not Magic's fails} -body {
@@ -181,8 +181,16 @@ test join-ext-short {an .ext with a finger missing fails} -body {
 } -returnCodes error -match glob -result {*no point in the .ext*}
 
 test join-missing {a missing input file fails} -body {
-    join::main [list $cell [file join $cell none.spice] [file join $cell devices.txt] \
+    set folder [file join [temporaryDirectory] magic]
+    file mkdir $folder
+    file copy -force [file join $cell magic_ext.txt] [file join $folder flat.ext]
+    foreach name {flat.spice extract.log} {
+        file copy -force [file join $cell $name] [file join $folder $name]
+    }
+    join::main [list $folder [file join $cell none.spice] [file join $cell devices.txt] \
         [file join [temporaryDirectory] joined.spice] [file join [temporaryDirectory] bound.spice]]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] magic]
 } -returnCodes error -match glob -result {*cannot read*none.spice*}
 
 test join-garbled-netlist {an unparsed instance line fails} -body {

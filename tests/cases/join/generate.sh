@@ -1,5 +1,6 @@
 #!/bin/sh
-# Writes flat.ext and flat.spice of the joiner's test cell from netlist.spice:
+# Writes magic_ext.txt (Magic's flat.ext) and flat.spice of the joiner's
+# test cell from netlist.spice:
 # Magic's node names in place of the netlist's, and one .ext device a finger
 # at the lower-left corner of its gate box in devices.txt (0.005 um units).
 cd "$(dirname "$0")"
@@ -34,5 +35,5 @@ ext() {
         ext sg13_lv_nmos $x 200 26 label0x a_50_50# a_40_40# label0x
     done
     echo 'device rsubckt rppd 900 0 901 1 w=100 l=400 "label0x" "a_10_10#" 0 0 "label2x" 100 0 "label0x" 100 0'
-} > flat.ext
+} > magic_ext.txt
 printf "# written by generate.sh\nUNIT 0.005\n" > extract.log

@@ -452,6 +452,18 @@ The transient fallback reported success on an unbiased amplifier
   fallback. The log check now fails a run on "Transient op" as on any
   failed analysis, and on a log that is cut short or holds no analysis.
 
+The start-up bench stalled before IREF at fast_cold
+  On the joined netlist the start-up bench took 16 minutes at fast_cold,
+  112,000 of its 114,000 time points falling between 100 and 180 ns, where
+  the supply has just reached VDD and IREF has not arrived. The unbiased
+  core has floating nodes of a few fF, and the default charge tolerance
+  (1e-14 C) held the truncation error there to sub-ps steps (per-finger
+  runs had met signoff's 30-minute time-out at that corner). With
+  ``.options chgtol=1e-13`` in the start-up deck alone the run took 2,368
+  points and 13 s and settled at 4,169.4 against 4,169.5 ns (hand runs of
+  the fast_cold deck). The RF benches keep the default, because their
+  signal charges are near 1e-16 C.
+
 wrs2p stamps each file with the time
   A byte comparison of two codes' Touchstone files misses data written
   again at another second, so the sparam post compares the data with the

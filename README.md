@@ -111,7 +111,7 @@ The servo sits left of the bias generator, 341 by 229 um. Its rows hold the tail
 
 signoff's extraction writes every MOS finger as its own instance. The kit's RF model adds its gate offset resistance (40 ohm for the NMOS, 22 ohm for the PMOS) once per instance, while a drawn device of ng fingers carries it once, so that netlist would credit M1 with a twenty-eighth of its gate offset. `make joined` takes Magic's netlist from `signoff extract` (with the `joined` entry of [vars] emptied) and writes `build/joined/da_core.spice`, in which each drawn device is one instance with its ng, and identical drawn devices on the same nets are one instance with m. `layout/devices.py` reads the drawn devices from the GDS (each PCell with its fingers and the box of every gate), and `scripts/join_fingers.tcl` claims every finger by the point that Magic's .ext file gives it. The joiner stops on an unclaimed finger, a finger in two devices, a count that differs from the drawn ng, mixed w, l, flags or nets, and a missing or garbled input (`tests/join.test`). `signoff/ridgeline.toml` and `signoff/core.toml` sign off on this netlist through da_core's `extracted` key, and signoff checks that it matches the schematic and keeps Magic's capacitance.
 
-The kit's count is a fitted constant, and the real gate loss of a plain PCell may be lower. So the same devices with every finger its own instance (`build/joined/da_core_bound.spice`, the low-loss bound) are judged for stability in `signoff/bound.toml`: least K of 1.3 or more, greatest abs(Delta) under 1 and a ringing decay of 20 dB or more at every corner and code. Every join checks that the bound holds exactly signoff's fingers, and at tt the bound gave signoff's own S-parameters within 0.0003 dB.
+The kit's count is a fitted constant, and the real gate loss of a plain PCell may be lower. So the same devices with every finger its own instance (`build/joined/da_core_bound.spice`, the low-loss bound) are judged for stability in `signoff/bound.toml`: least K of 1.3 or more, greatest abs(Delta) under 1 and a ringing decay of 20 dB or more at every corner and code. Every join checks that the bound holds exactly signoff's fingers, and at tt the bound gave signoff's own S-parameters within 0.0003 dB at every code (`signoff sim signoff/ridgeline.toml sparam --corner tt --samples 0` on both netlists).
 
 ## Crossings
 

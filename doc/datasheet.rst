@@ -77,7 +77,9 @@ Pins
        weak pull-down on TRIM0).
    * - VDD, VSS
      - supply
-     - 1.2 V nominal, bonded with about 1 nH
+     - 1.2 V nominal. VDD is bonded with about 1 nH. VSS is the ground of
+       IN and OUT: the figures assume no inductance between VSS and the
+       ground of the source and load.
 
 Operating conditions
 --------------------
@@ -510,8 +512,8 @@ The following were not simulated:
 
 - wiring resistance and inductance inside da_core, since the extraction
   holds capacitance only, and any electromagnetic model of the coils,
-- pads, ESD protection and a package beyond the 1 nH bond wire and the
-  output bias tee,
+- pads, ESD protection and a package beyond the output bias tee and the
+  1 nH bond wire, which is on VDD alone,
 - noise in transients (the devices are silent in transient analysis), so
   the eye has no random jitter, and the noise figure comes from ``.noise``
   alone,

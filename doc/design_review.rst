@@ -402,3 +402,10 @@ Where a run is named, its figures are in the README's results and in
        hand sweep (corners, range points, crossings, 40 samples), with
        VTRIMG, VTRIMD and VGT at the gmin-stepped values.
      - the run logs of every CI run; the op and termination benches
+   * - R44
+     - No document named the ports' ground; the datasheet implied a 1 nH
+       VSS bond, dropping K below 1.
+     - stability
+     - Both documents name VSS the ports' ground with no inductance to it;
+       only VDD is bonded.
+     - README ports; datasheet Pins

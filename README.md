@@ -24,7 +24,7 @@ Each gain cell is a common-source NMOS M1 (56 um) under a common-gate cascode M2
 | OUT | output | RF output, 50 ohm, DC-fed from VDD through an external bias tee, AC-coupled to the load |
 | IREF | input | bias reference, 100 uA into the pin |
 | TRIM1, TRIM0 | input | static trim, CMOS levels; open pins read code 10 (weak pull-up on TRIM1, pull-down on TRIM0) |
-| VDD, VSS | supply | 1.08 to 1.32 V, -20 to 85 C |
+| VDD, VSS | supply | 1.08 to 1.32 V, -20 to 85 C. VSS is the ground of IN and OUT: the figures assume no inductance between VSS and the ground of the source and load. |
 
 | Code | Compensation current a cell (tt, comp_cell bench) | Use |
 |---|---|---|

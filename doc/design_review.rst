@@ -403,9 +403,8 @@ Where a run is named, its figures are in the README's results and in
        VTRIMG, VTRIMD and VGT at the gmin-stepped values.
      - the run logs of every CI run; the op and termination benches
    * - R44
-     - No document named the ports' ground; the datasheet implied a 1 nH
-       VSS bond, dropping K below 1.
+     - The datasheet read as a 1 nH VSS bond, unstable in hand-run
+       S-parameters on the extraction; no document named the ports' ground.
      - stability
-     - Both documents name VSS the ports' ground with no inductance to it;
-       only VDD is bonded.
-     - README ports; datasheet Pins
+     - VSS named the ports' ground, no inductance to it; VDD alone bonded.
+     - no test or run
